@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------
+# Makefile  Kordo benches, tests and sign-off
+# ------------------------------------------------------------------
+SIGNOFF ?= signoff
+CONFIG  := signoff/kordo.toml
+CORNER  ?= tt
+
+.PHONY: all tools typical test check blocks clean
+
+# ------------------------------------------------------------------
+# Main job: start-up and steady state at the typical corner
+# ------------------------------------------------------------------
+all: typical
+
+# The simulator, the kit and the sign-off command come with the machine.
+tools:
+	@command -v tclsh > /dev/null || { apt-get update -qq && apt-get install -y -qq tcl tcllib; }
+	@command -v ngspice > /dev/null || { echo "error: ngspice is not installed" >&2; exit 1; }
+	@command -v $(SIGNOFF) > /dev/null || { echo "error: $(SIGNOFF) is not installed" >&2; exit 1; }
+	@test -d "$$PDK_ROOT/sky130A" || { echo "error: PDK_ROOT does not hold sky130A" >&2; exit 1; }
+
+typical: tools
+	$(SIGNOFF) sim $(CONFIG) startup --corner tt
+	$(SIGNOFF) sim $(CONFIG) steady --corner tt
+
+# ------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------
+test: tools
+	tclsh tests/all.tcl
+
+check: test
+	$(SIGNOFF) run $(CONFIG)
+
+# ------------------------------------------------------------------
+# Block benches at one corner, outside sign-off
+# ------------------------------------------------------------------
+BLOCK_BENCHES := $(basename $(notdir $(wildcard bench/blocks/*.sp)))
+
+blocks: tools
+	@for bench in $(BLOCK_BENCHES); do \
+	    tclsh scripts/blockbench.tcl $$bench $(CORNER) || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,90 @@
+kordo supply bounce against the conventional doubler
+* ------------------------------------------------------------------
+* bounce.sp  Die VDD bounce, Kordo against the plain doubler
+* ------------------------------------------------------------------
+.include ../circuit/kordo.sp
+.include ../circuit/kordo_conventional.sp
+
+.param vdd=2.5 iload=0.5m
+.csparam vdd={vdd}
+
+* ------------------------------------------------------------------
+* Kordo with its own package path, clock and load
+* ------------------------------------------------------------------
+VSUPK   SUPK   0     {vdd}
+LPKGK   SUPK   PKGK  2n
+RPKGK   PKGK   VDDK  0.5
+XDECAPK VDDK   0     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
+VCLKK   CLKSK  0     PULSE(0 {vdd} 100n 1n 1n 99n 200n)
+RCLKK   CLKSK  CLKK  200
+XK      CLKK VDDK VOUTK 0 kordo
+XOUTK   VOUTK  0     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=275
+BLOADK  VOUTK  0     I = {iload} * min(max(V(VOUTK), 0), 1)
+
+* ------------------------------------------------------------------
+* Conventional doubler, the same in every other respect
+* ------------------------------------------------------------------
+VSUPC   SUPC   0     {vdd}
+LPKGC   SUPC   PKGC  2n
+RPKGC   PKGC   VDDC  0.5
+XDECAPC VDDC   0     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
+VCLKC   CLKSC  0     PULSE(0 {vdd} 100n 1n 1n 99n 200n)
+RCLKC   CLKSC  CLKC  200
+XC      CLKC VDDC VOUTC 0 kordo_conventional
+XOUTC   VOUTC  0     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=275
+BLOADC  VOUTC  0     I = {iload} * min(max(V(VOUTC), 0), 1)
+
+* ------------------------------------------------------------------
+* Pumped state
+* ------------------------------------------------------------------
+.ic V(VOUTK)={2*vdd - 400*iload - 0.05} V(XK.PUMPL)={vdd} V(XK.PUMPR)={2*vdd}
++   V(XK.PLATEL)=0 V(XK.PLATER)={vdd}
+.ic V(VOUTC)={2*vdd - 400*iload - 0.05} V(XC.PUMPL)={vdd} V(XC.PUMPR)={2*vdd}
++   V(XC.PLATEL)=0 V(XC.PLATER)={vdd}
+
+.save V(CLKK) V(VDDK) V(VOUTK) V(XK.PLATEL) V(XK.PLATER)
+.save V(CLKC) V(VDDC) V(VOUTC) V(XC.PLATEL) V(XC.PLATER)
+
+.option method=gear maxord=2
+.tran 0.05n 4u 0 0.05n
+
+.control
+run
+
+* settling of both netlists
+meas tran vk_early avg V(VOUTK) from=2u to=3u
+meas tran vk_late  avg V(VOUTK) from=3u to=4u
+meas tran vc_early avg V(VOUTC) from=2u to=3u
+meas tran vc_late  avg V(VOUTC) from=3u to=4u
+let drift_mv = max(abs(vk_late - vk_early), abs(vc_late - vc_early)) * 1e3
+echo "vout_drift_mv = $&drift_mv"
+if drift_mv > 2
+  echo "error: VOUT drifted $&drift_mv mV in the last microsecond, not settled"
+  quit 1
+end
+
+* plate lead of both netlists, which must lie in its window
+let mid = $&vdd / 2
+meas tran krise when V(XK.PLATEL)=$&mid rise=1 from=3u
+meas tran kfall when V(XK.PLATER)=$&mid fall=1 from=3u
+meas tran crise when V(XC.PLATEL)=$&mid rise=1 from=3u
+meas tran cfall when V(XC.PLATER)=$&mid fall=1 from=3u
+let lead_ns = (kfall - krise) * 1e9
+let lead_conventional_ns = (cfall - crise) * 1e9
+echo "lead_ns = $&lead_ns"
+echo "lead_conventional_ns = $&lead_conventional_ns"
+if lead_ns < 0.1 or lead_ns > 0.4 or lead_conventional_ns < 0.1 or lead_conventional_ns > 0.4
+  echo "error: a plate lead lies outside 0.1 ns to 0.4 ns"
+  quit 1
+end
+
+* plate edge after its clock edge
+meas tran clk_edge when V(CLKK)=$&mid rise=1 from=3u
+let plate_delay_ns = (krise - clk_edge) * 1e9
+echo "plate_delay_ns = $&plate_delay_ns"
+
+set wr_singlescale
+set wr_vecnames
+wrdata bounce_supply.txt V(CLKK) V(VDDK) V(CLKC) V(VDDC)
+.endc
+.end
