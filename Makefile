@@ -19,9 +19,13 @@ tools:
 	@command -v $(SIGNOFF) > /dev/null || { echo "error: $(SIGNOFF) is not installed" >&2; exit 1; }
 	@test -d "$$PDK_ROOT/sky130A" || { echo "error: PDK_ROOT does not hold sky130A" >&2; exit 1; }
 
+# Both benches always run. signoff sim exits non-zero when a row is missed,
+# so this target does too until every typical row is met.
 typical: tools
-	$(SIGNOFF) sim $(CONFIG) startup --corner tt
-	$(SIGNOFF) sim $(CONFIG) steady --corner tt
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) startup --corner tt || status=1; \
+	$(SIGNOFF) sim $(CONFIG) steady --corner tt || status=1; \
+	exit $$status
 
 # ------------------------------------------------------------------
 # Tests and sign-off

@@ -98,7 +98,8 @@ Every figure quoted is a schematic figure from the run named beside it.
      - minor
      - The plate edge falls within the first 5 ns of the window at tt.
        The whole-cycle bounce is printed beside the windowed one.
-     - bounce bench (plate_delay_ns, bounce_cycle_mv)
+     - row plate_delay of signoff/kordo.toml; bounce bench
+       (bounce_cycle_mv)
      - open: the plate edge lands 5.62 ns after the clock edge at tt
    * - DR-10
      - A model whose output resistance came from the 0.5 mA run would
@@ -146,7 +147,8 @@ and are listed in the table below.
        any slowing of the pull-up comes from predriver sizing. The bounce
        bench prints the lead of both netlists and fails when either leaves
        0.1 ns to 0.4 ns.
-     - bench/bounce.sp (lead_ns, lead_conventional_ns)
+     - rows plate_lead and plate_lead_conventional of signoff/kordo.toml
+       at every corner; bench/bounce.sp
      - fixed
 
 3 CPU time

@@ -44,6 +44,14 @@ The table below gives each row of the specification with its worst figure over t
 | bounce_ratio_mismatch (stretch) | 0.708 (sample 4 of 8) | at most 0.6 | tt, eight fixed seeds | not met, gates nothing |
 | model_agreement | none | at most 3 % | all three | the model is not built |
 
+The project adds three rows of its own, from the design review, listed below.
+
+| Row | Figure | Limit | Corners | Status |
+|-----|-------:|------:|---------|--------|
+| plate_lead | 0.138 ns to 0.160 ns | 0.1 ns to 0.4 ns | all three, VDD 2.5 V, 0.5 mA | met |
+| plate_lead_conventional | 0.111 ns to 0.117 ns | 0.1 ns to 0.4 ns | all three, VDD 2.5 V, 0.5 mA | met |
+| plate_delay | 5.62 ns | at most 5 ns | tt, VDD 2.5 V, 0.5 mA | not met |
+
 The corners are tt (2.1 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high resistance, low capacitance) and ff_hot (ff, 2.5 V, 85 C, low resistance, high capacitance). A row that names a supply runs at that supply at every corner. The reverse charge and idle current are set by a race between the booster and the outgoing transfer device that the plate lead does not win (doc/notes/lead_window.md), and the bounce attempts are in doc/notes/bounce.md. doc/design_review.rst holds the review findings and what covers each.
 
 ## 3 Use
@@ -54,7 +62,7 @@ On a fresh machine two commands do all the set-up and work. Each installs tclsh 
 
 | Command      | What it does |
 |--------------|--------------|
-| `make`       | main job: the start-up and steady benches at the typical corner, printing their figures |
+| `make`       | main job: the start-up and steady benches at the typical corner, printing their figures and rows; it exits non-zero while a row at tt is missed, as reverse_charge and idle_current are today |
 | `make check` | the tests of the project's own measurements, then `signoff run signoff/kordo.toml` over every corner; this is the test command that CI runs |
 
 Other targets are `make test` (the measurement tests alone) and `make blocks CORNER=ss_cold` (every block bench in bench/blocks at one corner, outside sign-off). One bench at one corner runs with `signoff sim signoff/kordo.toml steady --corner tt`.
