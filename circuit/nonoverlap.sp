@@ -12,45 +12,42 @@
 * Clock input
 * ------------------------------------------------------------------
 * smallest inverter, 200 ohm source
-Xinn   clkb  CLK   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
-Xinp   clkb  CLK   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
-* true clock for the PH1 gate and LSB
-Xtrn   clki  clkb  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
-Xtrp   clki  clkb  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xinn   clkb0 CLK   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
+Xinp   clkb0 CLK   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
+* true clock for the PH1 gate
+Xtrn   clki  clkb0 VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58  ps=5.58
+Xtrp   clki  clkb0 VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=5   l=0.5 ad=1.45  as=1.45  pd=10.58 ps=10.58
 
 * ------------------------------------------------------------------
 * Level-shifter drive
 * ------------------------------------------------------------------
-* Taken straight from the input stage, so that LSA and LSB switch
-* before the outgoing phase falls. Each drives two 10/0.5 gates and wire.
-Xlan   LSA   clkb  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
-Xlap   LSA   clkb  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=5   l=0.5 ad=1.45  as=1.45  pd=10.58 ps=10.58
-Xlbn   LSB   clki  VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
-Xlbp   LSB   clki  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=5   l=0.5 ad=1.45  as=1.45  pd=10.58 ps=10.58
+* LSB is driven from CLK itself and LSA from the first inverter, so
+* that both lead the phase gates. LSB adds 7 um of gate to CLK, a few
+* picoseconds behind 200 ohm. Each drives two 10/0.5 gates and wire.
+Xlan   LSA   clkb0 VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xlap   LSA   clkb0 VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=5   l=0.5 ad=1.45  as=1.45  pd=10.58 ps=10.58
+Xlbn   LSB   CLK   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xlbp   LSB   CLK   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=5   l=0.5 ad=1.45  as=1.45  pd=10.58 ps=10.58
 
 * ------------------------------------------------------------------
 * PH1 side
 * ------------------------------------------------------------------
 * NAND of clock and delayed not-PH2
-Xg1na  x1    clki  g1s  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
-Xg1nb  g1s   fb2   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
-Xg1pa  x1    clki  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
-Xg1pb  x1    fb2   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xg1na  x1    clki  g1s  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=3   l=0.5 ad=0.87  as=0.87  pd=6.58  ps=6.58
+Xg1nb  g1s   fb2   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=3   l=0.5 ad=0.87  as=0.87  pd=6.58  ps=6.58
+Xg1pa  x1    clki  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=3   l=0.5 ad=0.87  as=0.87  pd=6.58  ps=6.58
+Xg1pb  x1    fb2   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=3   l=0.5 ad=0.87  as=0.87  pd=6.58  ps=6.58
 
-* output buffer, taper of about 2.5 into two plate-driver inputs
-Xo1an  y1a   x1    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58  ps=3.58
-Xo1ap  y1a   x1    VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=3   l=0.5 ad=0.87  as=0.87  pd=6.58  ps=6.58
-Xo1bn  y1b   y1a   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=0.5 ad=1.16  as=1.16  pd=8.58  ps=8.58
-Xo1bp  y1b   y1a   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 ad=2.32  as=2.32  pd=16.58 ps=16.58
-Xo1cn  PH1   y1b   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5 ad=2.9   as=2.9   pd=20.58 ps=20.58
-Xo1cp  PH1   y1b   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* single output stage into two plate-driver inputs and wire
+Xo1n   PH1   x1    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=6   l=0.5 ad=1.74  as=1.74  pd=12.58 ps=12.58
+Xo1p   PH1   x1    VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=12  l=0.5 ad=3.48  as=3.48  pd=24.58 ps=24.58
 
 * feedback delay to the PH2 gate
 * PMOS charges the RC fast, so the poly sets the delay
 Xd1an  r1a   PH1   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
 Xd1ap  r1a   PH1   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 ad=2.32  as=2.32  pd=16.58 ps=16.58
-* about 10 kohm and 200 fF
-XR1    r1a   r1b   VSS  sky130_fd_pr__res_high_po w=0.35 l=10
+* about 8.5 kohm and 200 fF
+XR1    r1a   r1b   VSS  sky130_fd_pr__res_high_po w=0.35 l=8.5
 XC1    r1b   VSS        sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * minimum load on the RC node
 Xd1bn  r1c   r1b   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58  ps=1.58
@@ -61,21 +58,17 @@ Xd1cp  fb1   r1c   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58  a
 * ------------------------------------------------------------------
 * PH2 side, mirror of PH1
 * ------------------------------------------------------------------
-Xg2na  x2    clkb  g2s  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
-Xg2nb  g2s   fb1   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
-Xg2pa  x2    clkb  VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
-Xg2pb  x2    fb1   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
+Xg2na  x2    clkb0 g2s  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=3   l=0.5 ad=0.87  as=0.87  pd=6.58  ps=6.58
+Xg2nb  g2s   fb1   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=3   l=0.5 ad=0.87  as=0.87  pd=6.58  ps=6.58
+Xg2pa  x2    clkb0 VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=3   l=0.5 ad=0.87  as=0.87  pd=6.58  ps=6.58
+Xg2pb  x2    fb1   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=3   l=0.5 ad=0.87  as=0.87  pd=6.58  ps=6.58
 
-Xo2an  y2a   x2    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58  ps=3.58
-Xo2ap  y2a   x2    VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=3   l=0.5 ad=0.87  as=0.87  pd=6.58  ps=6.58
-Xo2bn  y2b   y2a   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4   l=0.5 ad=1.16  as=1.16  pd=8.58  ps=8.58
-Xo2bp  y2b   y2a   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 ad=2.32  as=2.32  pd=16.58 ps=16.58
-Xo2cn  PH2   y2b   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10  l=0.5 ad=2.9   as=2.9   pd=20.58 ps=20.58
-Xo2cp  PH2   y2b   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+Xo2n   PH2   x2    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=6   l=0.5 ad=1.74  as=1.74  pd=12.58 ps=12.58
+Xo2p   PH2   x2    VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=12  l=0.5 ad=3.48  as=3.48  pd=24.58 ps=24.58
 
 Xd2an  r2a   PH2   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
 Xd2ap  r2a   PH2   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8   l=0.5 ad=2.32  as=2.32  pd=16.58 ps=16.58
-XR2    r2a   r2b   VSS  sky130_fd_pr__res_high_po w=0.35 l=10
+XR2    r2a   r2b   VSS  sky130_fd_pr__res_high_po w=0.35 l=8.5
 XC2    r2b   VSS        sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xd2bn  r2c   r2b   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58  ps=1.58
 Xd2bp  r2c   r2b   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1   l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58

@@ -23,7 +23,7 @@ XRGR2 GR_MID PUMPL  VOUT   sky130_fd_pr__res_high_po     w=1.41 l=14
 * Kept at 40 um rather than the 420 um that MA on-resistance x C_G of
 * 0.1 ns asks for: the larger device's gate charge, kicked into both pump
 * nodes at each level shifter edge, raised the supply bounce above the
-* conventional doubler's (ratio 1.08 against 0.71 at tt).
+* conventional doubler's.
 XMAL  GL LSL PUMPR VOUT    sky130_fd_pr__pfet_g5v0d10v5  l=0.5 w=40
 +     ad=11.6 as=11.6 pd=80.58 ps=80.58        $ small, since its gate charge kicks the pump nodes at every shifter edge
 XMAR  GR LSR PUMPL VOUT    sky130_fd_pr__pfet_g5v0d10v5  l=0.5 w=40

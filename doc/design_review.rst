@@ -31,7 +31,7 @@ Every figure quoted is a schematic figure from the run named beside it.
        on-resistance x C_G(M4) 0.1 ns or less. M4 no stronger than 55 ohm.
      - steady bench (reverse charge per device, back-conduction, lead);
        lead sweep of bench/blocks/lead_sweep.sp
-     - open: 7.47 pC to 12.04 pC over the corners; the booster clamp of the rising pump node defeats the lead (doc/notes/lead_window.md)
+     - open: 7.06 pC to 10.76 pC over the corners; the booster clamp of the rising pump node defeats the lead (doc/notes/lead_window.md)
    * - DR-2
      - Plate skew between the PMOS-ended and NMOS-ended chains lets the
        falling plate lead (20 pC to 38 pC) or the rising plate lead by
@@ -41,7 +41,7 @@ Every figure quoted is a schematic figure from the run named beside it.
        allowed.
      - lead printed by the steady and bounce benches at every corner;
        bench/blocks/plates.sp at sf and fs
-     - held in the whole circuit: lead 0.14 ns to 0.16 ns at the three corners at 2.5 V, never negative; bench/blocks/plates.sp gives 0.18 ns at sf and 0.23 ns at fs, but 0.45 ns at ss_cold with 1.7 V, outside the window
+     - closed: lead 0.135 ns to 0.161 ns in the whole circuit at the three corners at 2.5 V; bench/blocks/plates.sp holds 0.150 ns to 0.314 ns at eight corners and at sf and fs with 1.7 V and 2.5 V (doc/notes/plates.md)
    * - DR-3
      - Bounce ratio. Each plate edge draws about 14 pC from die VDD in both
        netlists, while the technique only softens the transfer current
@@ -51,7 +51,7 @@ Every figure quoted is a schematic figure from the run named beside it.
        edge, gate-slope reduction on the plate pull-up. Each attempt
        recorded, the row never eased.
      - bounce bench, windowed and whole-cycle bounce of both netlists
-     - open: ratio 0.697 at tt after three recorded attempts (doc/notes/bounce.md)
+     - open: ratio 0.742 at tt after three recorded attempts (doc/notes/bounce.md)
    * - DR-4
      - A signed integral of OUTL and OUTR reads about -50 pC whatever the
        reverse flow, and the incoming device's reverse pulse hides under
@@ -78,13 +78,13 @@ Every figure quoted is a schematic figure from the run named beside it.
      - minor
      - Budgets restated at 1.4 V (VSB 1.7 V for the booster).
      - bench/blocks/switches.sp at ss_cold; startup bench at ss_cold
-     - closed: booster 54.3 ohm and M4 54.7 ohm at ss_cold; VOUT 3.170 V at ss_cold
+     - closed: booster 54.3 ohm and M4 54.7 ohm at ss_cold; VOUT 3.174 V at ss_cold
    * - DR-7
      - A tau_on range of 4 ns to 10 ns cannot come from the kit.
      - minor
      - Restated as 5 ns to 8 ns at tt and 10 ns or less at ss_cold.
      - bench/blocks/switches.sp at every corner
-     - closed: tau_on 5.5 ns at tt and 5.6 ns at ss_cold
+     - closed: tau_on 5.5 ns at tt and 5.6 ns at ss_cold (bench/blocks/switches.sp)
    * - DR-8
      - About 30 runs of a 13 us transient barely fit 30 minutes of CI.
      - minor
@@ -100,7 +100,7 @@ Every figure quoted is a schematic figure from the run named beside it.
        The whole-cycle bounce is printed beside the windowed one.
      - row plate_delay of signoff/kordo.toml; bounce bench
        (bounce_cycle_mv)
-     - open: the plate edge lands 5.62 ns after the clock edge at tt
+     - closed: the plate edge lands 4.96 ns after the clock edge at tt, 4.71 ns at ss_cold and 5.11 ns at ff_hot
    * - DR-10
      - A model whose output resistance came from the 0.5 mA run would
        agree with the transistors by construction.
@@ -157,7 +157,7 @@ and are listed in the table below.
 Each bench run takes one ngspice thread. The table below gives the time of
 one run, read from its run folder of `signoff run signoff/kordo.toml`
 (eight runs at once on eight cores, so close to CPU time). The whole spec
-check took 197 s.
+check took 128 s.
 
 .. list-table::
    :header-rows: 1
@@ -167,11 +167,11 @@ check took 197 s.
      - Time a run
    * - startup
      - 13 us
-     - 80 s to 88 s
+     - 49 s to 55 s
    * - steady
      - 4 us
-     - 41 s to 48 s
+     - 28 s to 29 s
    * - bounce (two netlists)
      - 4 us
-     - 91 s to 104 s
+     - 59 s to 64 s
 

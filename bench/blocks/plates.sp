@@ -18,6 +18,10 @@ Xphase clk ph1 ph2 lsa lsb vdd 0 nonoverlap
 Xleft  ph1 ph2 platel vdd 0 plate_driver
 Xright ph2 ph1 plater vdd 0 plate_driver
 
+* phase routing to both drivers, estimate
+Cwire1 ph1 0 50f
+Cwire2 ph2 0 50f
+
 * ------------------------------------------------------------------
 * Flying capacitors and pump nodes
 * ------------------------------------------------------------------
@@ -50,7 +54,7 @@ Cwireb lsb 0 20f
 * so the gaps printed are the conservative ones.
 .csparam supply={vdd}
 .control
-save v(ph1) v(ph2) v(lsa) v(lsb) v(platel) v(plater)
+save v(clk) v(ph1) v(ph2) v(lsa) v(lsb) v(platel) v(plater)
 + v(xleft.gate_p) v(xleft.gate_n) v(xright.gate_p) v(xright.gate_n)
 tran 10p 800n 0 20p
 let half = supply/2
@@ -60,6 +64,7 @@ let gate_on_p = supply-0.4
 let gate_on_n = 0.4
 
 * clock rising edge, PH1 asserted
+meas tran clk_rise   when v(clk)=half rise=1 from=600n > /dev/null
 meas tran ph2_fall   when v(ph2)=half fall=1 from=600n > /dev/null
 meas tran ph1_rise   when v(ph1)=half rise=1 from=600n > /dev/null
 meas tran lsa_rise   when v(lsa)=half rise=1 from=600n > /dev/null
@@ -121,8 +126,9 @@ let lsa_rise_lead_ns   = (ph1_rise-lsa_rise)*1e9
 let lsb_fall_lead_ns   = (ph1_rise-lsb_fall)*1e9
 let lsa_fall_lead_ns   = (ph2_rise-lsa_fall)*1e9
 let lsb_rise_lead_ns   = (ph2_rise-lsb_rise)*1e9
-let ls_margin_ns       = min(vecmin(lsa_rise_lead_ns)-td_rise_ns, vecmin(lsb_fall_lead_ns)-td_rise_ns)
+let ls_margin_ns       = min(lsa_rise_lead_ns-td_rise_ns, lsb_fall_lead_ns-td_rise_ns)
 let ls_margin_ns       = min(ls_margin_ns, min(lsa_fall_lead_ns-td_fall_ns, lsb_rise_lead_ns-td_fall_ns))
+let plate_delay_ns     = (left_up-clk_rise)*1e9
 let delta_ph1_ns       = (right_down-left_up)*1e9
 let delta_ph2_ns       = (left_down-right_up)*1e9
 let left_rise_ns       = left_rise*1e9
@@ -140,5 +146,5 @@ print lsa_rise_lead_ns lsb_fall_lead_ns lsa_fall_lead_ns lsb_rise_lead_ns ls_mar
 print delta_ph1_ns delta_ph2_ns
 print left_rise_ns left_fall_ns right_rise_ns right_fall_ns
 print left_rise_drv_ns left_fall_drv_ns right_rise_drv_ns right_fall_drv_ns
-print gap_p_off_n_on_ns gap_n_off_p_on_ns
+print gap_p_off_n_on_ns gap_n_off_p_on_ns plate_delay_ns
 .endc

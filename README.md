@@ -33,24 +33,24 @@ The table below gives each row of the specification with its worst figure over t
 
 | Row | Figure | Limit | Corners | Status |
 |-----|-------:|------:|---------|--------|
-| vout_typical | 3.189 V | at least 3.1 V | tt, VDD 1.7 V, 0.5 mA | met |
-| vout | 3.170 V (ss_cold) | at least 3.1 V | all three, VDD 1.7 V, 0.5 mA | met |
+| vout_typical | 3.191 V | at least 3.1 V | tt, VDD 1.7 V, 0.5 mA | met |
+| vout | 3.174 V (ss_cold) | at least 3.1 V | all three, VDD 1.7 V, 0.5 mA | met |
 | startup | 2.63 us (ss_cold) | at most 10 us | all three, VDD 1.7 V, 0.5 mA | met |
 | efficiency | 63.0 % | at least 60 % | tt, VDD 2.5 V, 0.5 mA | met |
-| reverse_charge | 12.04 pC (ff_hot) | at most 2 pC | all three, VDD 2.5 V, 0.5 mA | not met |
-| idle_current | 0.663 mA | at most 0.5 mA | tt, VDD 2.5 V, no load | not met |
-| bounce_ratio | 0.697 | at most 0.6 | tt, VDD 2.5 V, 0.5 mA | not met |
-| bounce_ratio_corners (stretch) | 0.954 (ff_hot) | at most 0.6 | all three | not met, gates nothing |
-| bounce_ratio_mismatch (stretch) | 0.708 (sample 4 of 8) | at most 0.6 | tt, eight fixed seeds | not met, gates nothing |
+| reverse_charge | 10.76 pC (ff_hot) | at most 2 pC | all three, VDD 2.5 V, 0.5 mA | not met |
+| idle_current | 0.666 mA | at most 0.5 mA | tt, VDD 2.5 V, no load | not met |
+| bounce_ratio | 0.742 | at most 0.6 | tt, VDD 2.5 V, 0.5 mA | not met |
+| bounce_ratio_corners (stretch) | 0.947 (ff_hot) | at most 0.6 | all three | not met, gates nothing |
+| bounce_ratio_mismatch (stretch) | 0.743 (sample 2 of 8) | at most 0.6 | tt, eight fixed seeds | not met, gates nothing |
 | model_agreement | none | at most 3 % | all three | the model is not built |
 
 The project adds three rows of its own, from the design review, listed below.
 
 | Row | Figure | Limit | Corners | Status |
 |-----|-------:|------:|---------|--------|
-| plate_lead | 0.138 ns to 0.160 ns | 0.1 ns to 0.4 ns | all three, VDD 2.5 V, 0.5 mA | met |
-| plate_lead_conventional | 0.111 ns to 0.117 ns | 0.1 ns to 0.4 ns | all three, VDD 2.5 V, 0.5 mA | met |
-| plate_delay | 5.62 ns | at most 5 ns | tt, VDD 2.5 V, 0.5 mA | not met |
+| plate_lead | 0.135 ns to 0.161 ns | 0.1 ns to 0.4 ns | all three, VDD 2.5 V, 0.5 mA | met |
+| plate_lead_conventional | 0.111 ns to 0.119 ns | 0.1 ns to 0.4 ns | all three, VDD 2.5 V, 0.5 mA | met |
+| plate_delay | 4.96 ns | at most 5 ns | tt, VDD 2.5 V, 0.5 mA | met |
 
 The corners are tt (2.1 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high resistance, low capacitance) and ff_hot (ff, 2.5 V, 85 C, low resistance, high capacitance). A row that names a supply runs at that supply at every corner. The reverse charge and idle current are set by a race between the booster and the outgoing transfer device that the plate lead does not win (doc/notes/lead_window.md), and the bounce attempts are in doc/notes/bounce.md. doc/design_review.rst holds the review findings and what covers each.
 

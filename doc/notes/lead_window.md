@@ -29,7 +29,7 @@ At tt with 0.5 ns ramps the same sweep gives 3.85 pC at a lead of 0 ns, 1.60 pC 
 
 ## 4 Whole circuit
 
-In the whole doubler the plate drivers give a lead of 0.14 ns to 0.16 ns at the three corners (VDD 2.5 V, `signoff run signoff/kordo.toml`, steady bench). The rising pump node cannot move while the booster device that the falling node gates is still on, so the lead barely helps. The pair then returns 7.47 pC at ss_cold, 9.68 pC at tt and 12.04 pC at ff_hot an edge, and the booster back-conducts 16.3 pC, 20.2 pC and 24.6 pC. At no load at tt the figures are 15.4 pC and 30.7 pC, and they take most of the 0.663 mA idle current. Of that current the plate drivers draw 0.618 mA (the back-conduction is charged through them), the booster 0.030 mA net, the non-overlap generator 0.015 mA, and the level shifters take 0.030 mA from VOUT.
+In the whole doubler the plate drivers give a lead of 0.135 ns to 0.161 ns at the three corners (VDD 2.5 V, `signoff run signoff/kordo.toml`, steady bench). The rising pump node cannot move while the booster device that the falling node gates is still on, so the lead barely helps. The pair then returns 7.06 pC at ss_cold, 8.88 pC at tt and 10.76 pC at ff_hot an edge, and the booster back-conducts 15.9 pC, 19.8 pC and 24.3 pC. At no load at tt the figures are 14.6 pC and 30.5 pC, and they take most of the 0.666 mA idle current. With a draft of the plate driver that gave 0.663 mA, the plate drivers drew 0.618 mA of it (the back-conduction is charged through them), the booster 0.030 mA net and the non-overlap generator 0.015 mA, and the level shifters took 0.030 mA from VOUT.
 
 ## 5 Consequence
 
