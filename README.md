@@ -56,9 +56,9 @@ The corners are tt (2.1 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high resistance, lo
 
 ## 3 Use
 
-The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT` (sky130A), tclsh with tcllib, make, and `signoff`, the sign-off command installed on the design machines. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT` (sky130A), tclsh, make, and `signoff`, the sign-off command installed on the design machines. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-On a fresh machine two commands do all the set-up and work. Each installs tclsh and tcllib from Debian's packages when they are missing, and stops with an error when ngspice, `signoff` or the kit is missing.
+On a fresh machine two commands do all the set-up and work. Each installs tclsh from Debian's packages when it is missing, and stops with an error when ngspice, `signoff` or the kit is missing.
 
 | Command      | What it does |
 |--------------|--------------|
