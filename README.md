@@ -29,7 +29,7 @@ The macro has four pins, listed below.
 
 ## 2 Results
 
-The table below gives each row of the specification with its worst figure over the corners it names. Every figure comes from the schematic (leaf blocks as transistors with junction areas, estimated wire loads), from `signoff run signoff/kordo.toml`. No block is drawn yet, so no figure is extracted, although the specification wants vout, bounce_ratio, reverse_charge and efficiency on the extracted layout.
+The table below gives each row of the specification with its worst figure over the corners it names. Every figure comes from the schematic (leaf blocks as transistors with junction areas, estimated wire loads), from `signoff run signoff/kordo.toml` as CI runs it on a clean clone of the commit that last changed a circuit (a70492d). No block is drawn yet, so no figure is extracted, although the specification wants vout, bounce_ratio, reverse_charge and efficiency on the extracted layout.
 
 | Row | Figure | Limit | Corners | Status |
 |-----|-------:|------:|---------|--------|
