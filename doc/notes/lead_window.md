@@ -2,7 +2,7 @@
 
 ## 1 Finding
 
-The reverse charge of the transfer pair is set by the plate lead delta in proportion to the plate edge, not by delta alone. With ideal 1 ns plate ramps at VDD 2.5 V and 0.5 mA, the 2 pC limit needs a lead of about 0.45 ns at tt, 0.35 ns at ss_cold and 0.55 ns at ff_hot. The planned window of 0.1 ns to 0.4 ns therefore does not close at tt and ff_hot with 1 ns edges. Every 0.1 ns of lead costs about 2.5 pC a edge of booster back-conduction, so the lead cannot simply be raised.
+The reverse charge of the transfer pair is set by the plate lead delta in proportion to the plate edge, not by delta alone. With ideal 1 ns plate ramps at VDD 2.5 V and 0.5 mA, the 2 pC limit needs a lead of about 0.45 ns at tt, 0.35 ns at ss_cold and 0.55 ns at ff_hot. The planned window of 0.1 ns to 0.4 ns therefore does not close at tt and ff_hot with 1 ns edges. Every 0.1 ns of lead costs about 2.5 pC an edge of booster back-conduction, so the lead cannot simply be raised.
 
 ## 2 Cause
 
