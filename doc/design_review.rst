@@ -41,7 +41,7 @@ Every figure quoted is a schematic figure from the run named beside it.
        allowed.
      - lead printed by the steady and bounce benches at every corner;
        bench/blocks/plates.sp at sf and fs
-     - closed: lead 0.135 ns to 0.161 ns in the whole circuit at the three corners at 2.5 V; bench/blocks/plates.sp holds 0.150 ns to 0.314 ns at eight corners and at sf and fs with 1.7 V and 2.5 V (doc/notes/plates.md)
+     - closed: lead 0.135 ns to 0.161 ns in the whole circuit at the three corners at 2.5 V; bench/blocks/plates.sp holds 0.141 ns to 0.303 ns at eight corners and at sf and fs with 1.7 V and 2.5 V (doc/notes/plates.md)
    * - DR-3
      - Bounce ratio. Each plate edge draws about 14 pC from die VDD in both
        netlists, while the technique only softens the transfer current

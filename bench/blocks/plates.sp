@@ -19,8 +19,8 @@ Xleft  ph1 ph2 platel vdd 0 plate_driver
 Xright ph2 ph1 plater vdd 0 plate_driver
 
 * phase routing to both drivers, estimate
-Cwire1 ph1 0 50f
-Cwire2 ph2 0 50f
+Cwire1 ph1 0 30f
+Cwire2 ph2 0 30f
 
 * ------------------------------------------------------------------
 * Flying capacitors and pump nodes
