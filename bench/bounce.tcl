@@ -6,7 +6,9 @@
 # FILE is the bounce bench's wrdata output (wr_singlescale, wr_vecnames)
 # with the columns v(clkk) v(vddk) v(clkc) v(vddc). The bounce is the
 # largest deviation of die VDD from its mean over the clock cycle,
-# within 10 ns after any clock edge of the last microsecond.
+# within 10 ns after any clock edge of the last microsecond. The time of
+# each netlist's largest deviation over the whole cycle is printed after
+# the clock edge before it, so that a peak outside the window is seen.
 
 source [file join [file dirname [info script]] waveform.tcl]
 
@@ -16,9 +18,9 @@ set after    10e-9
 # ------------------------------------------------------------------
 # Bounce of one netlist
 # ------------------------------------------------------------------
-# Returns {windowed whole-cycle} in volts. Each cycle runs from one
-# rising clock edge to the next, and its mean is the time average of
-# VDD over it.
+# Returns {windowed whole-cycle peak-time} in volts and seconds. Each
+# cycle runs from one rising clock edge to the next, and its mean is the
+# time average of VDD over it.
 proc bounce {time clock supply} {
     global window after
     set edges [waveform::edges $time $clock]
@@ -28,7 +30,8 @@ proc bounce {time clock supply} {
     }
     set start [expr {[lindex $time end] - $window}]
     set worst 0.0
-    set worst_cycle 0.0
+    set worst_cycle -1.0
+    set peak_after 0.0
     set cycles 0
     for {set i 0} {$i < [llength $rising] - 1} {incr i} {
         set begin [lindex $rising $i]
@@ -36,8 +39,15 @@ proc bounce {time clock supply} {
         if {$begin < $start - 1e-12} continue
         incr cycles
         set mean [expr {[waveform::integral $time $supply $begin $end] / ($end - $begin)}]
-        lassign [waveform::extremes $time $supply $begin $end] low high
-        set worst_cycle [expr {max($worst_cycle, $high - $mean, $mean - $low)}]
+        lassign [waveform::peak $time $supply $begin $end $mean] deviation at
+        if {$deviation > $worst_cycle} {
+            set worst_cycle $deviation
+            set last $begin
+            foreach {edge direction} $edges {
+                if {$edge <= $at} { set last $edge }
+            }
+            set peak_after [expr {$at - $last}]
+        }
         foreach {at direction} $edges {
             if {$at < $begin || $at >= $end} continue
             lassign [waveform::extremes $time $supply $at [expr {$at + $after}]] low high
@@ -47,7 +57,7 @@ proc bounce {time clock supply} {
     if {$cycles == 0} {
         waveform::fail "no whole clock cycle in the last microsecond"
     }
-    return [list $worst $worst_cycle]
+    return [list $worst $worst_cycle $peak_after]
 }
 
 # ------------------------------------------------------------------
@@ -62,13 +72,16 @@ foreach {name clock supply} {kordo v(clkk) v(vddk) conventional v(clkc) v(vddc)}
     set result($name) [bounce $time [waveform::column $columns $clock] \
                            [waveform::column $columns $supply]]
 }
-lassign $result(kordo) kordo kordo_cycle
-lassign $result(conventional) conventional conventional_cycle
-if {$conventional <= 0} {
+lassign $result(kordo) kordo kordo_cycle kordo_peak
+lassign $result(conventional) conventional conventional_cycle conventional_peak
+if {$conventional <= 0 || $conventional_cycle <= 0} {
     waveform::fail "the conventional netlist shows no bounce"
 }
 puts [format "bounce_mv = %.4f" [expr {$kordo * 1e3}]]
 puts [format "bounce_cycle_mv = %.4f" [expr {$kordo_cycle * 1e3}]]
 puts [format "bounce_conventional_mv = %.4f" [expr {$conventional * 1e3}]]
 puts [format "bounce_conventional_cycle_mv = %.4f" [expr {$conventional_cycle * 1e3}]]
+puts [format "peak_ns = %.3f" [expr {$kordo_peak * 1e9}]]
+puts [format "peak_conventional_ns = %.3f" [expr {$conventional_peak * 1e9}]]
 puts [format "ratio = %.4f" [expr {$kordo / $conventional}]]
+puts [format "ratio_cycle = %.4f" [expr {$kordo_cycle / $conventional_cycle}]]

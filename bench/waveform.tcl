@@ -158,3 +158,19 @@ proc waveform::extremes {time signal from to} {
     lassign [slice $time $signal $from $to] times values
     return [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
 }
+
+# Largest deviation from a level between two times, and when it falls,
+# as {deviation time}. The first of equal deviations is kept.
+proc waveform::peak {time signal from to level} {
+    lassign [slice $time $signal $from $to] times values
+    set worst -1.0
+    set when $from
+    foreach t $times v $values {
+        set deviation [expr {abs($v - $level)}]
+        if {$deviation > $worst} {
+            set worst $deviation
+            set when $t
+        }
+    }
+    return [list $worst $when]
+}

@@ -7,23 +7,25 @@
 * ------------------------------------------------------------------
 * Clock phases and plate drivers
 * ------------------------------------------------------------------
-Xnonoverlap CLK PH1 PH2 LSA LSB VDD VSS nonoverlap
-Xplatel     PH1 PH2 PLATEL VDD VSS      plate_driver
-Xplater     PH2 PH1 PLATER VDD VSS      plate_driver
+Xnonoverlap CLK PH1 PH2 VDD VSS nonoverlap
+Xplatel     PH1 PH2 PLATEL UPL UPBL VDD VSS plate_driver
+Xplater     PH2 PH1 PLATER UPR UPBR VDD VSS plate_driver
 
 * wire loads (estimate)
 CWPH1   PH1    VSS  30f
 CWPH2   PH2    VSS  30f
-CWLSA   LSA    VSS  20f
-CWLSB   LSB    VSS  20f
+CWUPL   UPL    VSS  10f
+CWUPBL  UPBL   VSS  10f
+CWUPR   UPR    VSS  10f
+CWUPBR  UPBR   VSS  10f
 CWPLL   PLATEL VSS  200f
 CWPLR   PLATER VSS  200f
 
 * ------------------------------------------------------------------
 * Level shifters on VOUT
 * ------------------------------------------------------------------
-Xshiftl LSA LSB LSL VOUT VSS level_shifter
-Xshiftr LSB LSA LSR VOUT VSS level_shifter
+Xshiftl UPL UPBL LSL VOUT VSS level_shifter
+Xshiftr UPR UPBR LSR VOUT VSS level_shifter
 
 * wire loads (estimate)
 CWLSL   LSL    VSS  20f

@@ -6,7 +6,7 @@
 * RC product holds within a few per cent while gate delays spread
 * about 3 to 1 over process, supply and temperature.
 
-.subckt nonoverlap CLK PH1 PH2 LSA LSB VDD VSS
+.subckt nonoverlap CLK PH1 PH2 VDD VSS
 
 * ------------------------------------------------------------------
 * Clock input
@@ -17,17 +17,6 @@ Xinp   clkb0 CLK   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58  a
 * true clock for the PH1 gate
 Xtrn   clki  clkb0 VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58  ps=5.58
 Xtrp   clki  clkb0 VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=5   l=0.5 ad=1.45  as=1.45  pd=10.58 ps=10.58
-
-* ------------------------------------------------------------------
-* Level-shifter drive
-* ------------------------------------------------------------------
-* LSB is driven from CLK itself and LSA from the first inverter, so
-* that both lead the phase gates. LSB adds 7 um of gate to CLK, a few
-* picoseconds behind 200 ohm. Each drives two 10/0.5 gates and wire.
-Xlan   LSA   clkb0 VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
-Xlap   LSA   clkb0 VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=5   l=0.5 ad=1.45  as=1.45  pd=10.58 ps=10.58
-Xlbn   LSB   CLK   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58  ps=4.58
-Xlbp   LSB   CLK   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=5   l=0.5 ad=1.45  as=1.45  pd=10.58 ps=10.58
 
 * ------------------------------------------------------------------
 * PH1 side

@@ -10,7 +10,7 @@
 * No gate resistor is used here, since this driver also serves the
 * conventional netlist.
 
-.subckt plate_driver PU PD PLATE VDD VSS
+.subckt plate_driver PU PD PLATE UP UPB VDD VSS
 
 * ------------------------------------------------------------------
 * Pull-up chain
@@ -38,6 +38,30 @@ Xen    gate_n  ud      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=9.7  l=0.5      
 Xep    gate_n  ud      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=7    l=0.5       ad=2.03  as=2.03  pd=14.58  ps=14.58
 * 55 ohm at ss_cold, 1.7 V, VGS = VDD
 Xpulldown PLATE gate_n VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=70   l=0.5 nf=7  ad=11.6  as=11.6  pd=82.32  ps=82.32
+
+* ------------------------------------------------------------------
+* Plate-up latch
+* ------------------------------------------------------------------
+* UP is set once PU is high and the plate has risen past the sense
+* threshold, and cleared as soon as PU falls, so the plate's own droop
+* under load never clears it in mid-phase.
+* sense inverter skewed high: long weak NMOS against a wide PMOS
+Xsn    senseb  PLATE   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=1         ad=0.29  as=0.29  pd=2.58   ps=2.58
+Xsp    senseb  PLATE   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5       ad=1.16  as=1.16  pd=8.58   ps=8.58
+Xhn    plate_hi senseb VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1    l=0.5       ad=0.29  as=0.29  pd=2.58   ps=2.58
+Xhp    plate_hi senseb VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2    l=0.5       ad=0.58  as=0.58  pd=4.58   ps=4.58
+* set_b = not (PU and (plate_hi or UP))
+Xln1   set_b   PU      lat  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=3    l=0.5       ad=0.87  as=0.87  pd=6.58   ps=6.58
+Xln2   lat     plate_hi VSS VSS  sky130_fd_pr__nfet_g5v0d10v5 w=3    l=0.5       ad=0.87  as=0.87  pd=6.58   ps=6.58
+Xln3   lat     UP      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=3    l=0.5       ad=0.87  as=0.87  pd=6.58   ps=6.58
+Xlp1   set_b   PU      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5       ad=1.16  as=1.16  pd=8.58   ps=8.58
+Xlp2   latp    plate_hi VDD VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5       ad=1.16  as=1.16  pd=8.58   ps=8.58
+Xlp3   set_b   UP      latp VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5       ad=1.16  as=1.16  pd=8.58   ps=8.58
+* outputs into one level shifter input each, 30 um NMOS gates
+Xun    UP      set_b   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5       ad=1.16  as=1.16  pd=8.58   ps=8.58
+Xup    UP      set_b   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8    l=0.5       ad=2.32  as=2.32  pd=16.58  ps=16.58
+Xqn    UPB     UP      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4    l=0.5       ad=1.16  as=1.16  pd=8.58   ps=8.58
+Xqp    UPB     UP      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8    l=0.5       ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ------------------------------------------------------------------
 * Wire estimates

@@ -79,6 +79,33 @@ test early-ignored {a bump before the last microsecond is ignored} -body {
     list $status [near [dict get $figures ratio] 0.5]
 } -result {0 1}
 
+# The clock crosses mid-swing 0.5 ns into each edge, so a bump placed
+# 3 ns into a cycle peaks 2.5 ns after its edge.
+test peak-time {the time of the largest deviation follows its edge} -body {
+    lassign [case peak {{k 6 3e-9 0.030} {k 6 20e-9 0.040} {c 6 7e-9 0.060}}] status figures
+    list $status [near [dict get $figures peak_ns] 19.5 0.01] \
+        [near [dict get $figures peak_conventional_ns] 6.5 0.01]
+} -result {0 1 1}
+
+test peak-time-falling {a peak after the falling edge is timed from that edge} -body {
+    lassign [case peakfall {{k 6 106e-9 0.030} {c 6 3e-9 0.060}}] status figures
+    list $status [near [dict get $figures peak_ns] 5.5 0.01] \
+        [near [dict get $figures peak_conventional_ns] 2.5 0.01]
+} -result {0 1 1}
+
+test peak-time-order {the larger bump sets the time, in either order} -body {
+    lassign [case peakfirst {{k 5 4e-9 0.040} {k 7 9e-9 0.020} {c 6 3e-9 0.060}}] status first
+    lassign [case peaklast {{k 5 9e-9 0.020} {k 7 4e-9 0.040} {c 6 3e-9 0.060}}] status2 last
+    list $status $status2 [near [dict get $first peak_ns] 3.5 0.01] \
+        [near [dict get $last peak_ns] 3.5 0.01]
+} -result {0 0 1 1}
+
+test cycle-ratio {the whole-cycle ratio takes the late bump} -body {
+    lassign [case cycleratio {{k 6 3e-9 0.010} {k 6 20e-9 0.040} {c 6 3e-9 0.080}}] status figures
+    list $status [near [dict get $figures ratio_cycle] 0.5 0.02] \
+        [near [dict get $figures ratio] 0.125 0.02]
+} -result {0 1 1}
+
 test missing-file {a missing table fails} -body {
     lassign [measure [file join $scratch absent.txt]] status figures
     list $status [dict size $figures]
