@@ -110,6 +110,21 @@ let rise_end_ns = (end_l - clk_rise) * 1e9
 echo "first_motion_ns = $&first_motion_ns"
 echo "rise_end_ns = $&rise_end_ns"
 
+* break and race at the CLK rising edge
+* break_ns: the outgoing gate GR is within 0.1 V of VOUT this long before
+* the falling plate moves. race_ns: the incoming gate GL is still within
+* 0.5 V of VOUT this long after PUMPL has risen past VOUT.
+let gr_below = V(Xtransfer.GR) - V(VOUT)
+let gl_below = V(Xtransfer.GL) - V(VOUT)
+let pumpl_above = V(PUMPL) - V(VOUT)
+meas tran gr_off when gr_below=-0.1 rise=1 td=clk_rise
+meas tran gl_on when gl_below=-0.5 fall=1 td=clk_rise
+meas tran pumpl_past when pumpl_above=0 rise=1 td=clk_rise
+let break_ns = (move_r - gr_off) * 1e9
+let race_ns = (gl_on - pumpl_past) * 1e9
+echo "break_ns = $&break_ns"
+echo "race_ns = $&race_ns"
+
 * highest pump voltage
 meas tran pumpl_max max V(PUMPL) from=3u to=4u
 meas tran pumpr_max max V(PUMPR) from=3u to=4u

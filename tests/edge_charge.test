@@ -94,7 +94,7 @@ cd $here
 test edge_charge-0.1 {ngspice writes the probed pin currents} -body {
     set header [regexp -all -inline {\S+} [lindex [split [slurp $pulses] \n] 0]]
     list $simulation [llength $header] {*}[lrange $header 0 2] [lindex $header end]
-} -result {0 18 time v(clk) x1:outl#branch x8:outr#branch}
+} -result {0 19 time v(clk) x1:outl#branch x10:vout#branch}
 
 # ------------------------------------------------------------------
 # Known answers
@@ -136,6 +136,11 @@ forward = 3.7500}}
 test edge_charge-1.8 {several figures in one call, in order} -body {
     lassign [measure $pulses before=[both x1] forward=-x1:outl#branch] status out
     list $status [regexp {^before = 1\.0[0-9]*\nforward = 50\.0[0-9]*$} $out]
+} -result {0 1}
+
+test edge_charge-1.9 {VOUT pin, only the current into the stage} -body {
+    lassign [measure $pulses ma_charge=+x10:vout#branch diode=-x10:vout#branch] status out
+    list $status [regexp {^ma_charge = 5\.0[0-9]*\ndiode = 2\.(19|20|21)[0-9]*$} $out]
 } -result {0 1}
 
 # ------------------------------------------------------------------

@@ -32,11 +32,13 @@ Xon_conv on_pumpl on_pumpr on_outl_conv on_vout on_vout on_vout on_vout
 + transfer_conventional
 Von_outl_conv on_outl_conv 0  {vout - vsmall}
 
-* XMAR from a pump node at VDD with its gate at 0 V, and RGL
-Vgate_pump    gate_pump    0  {vdd}
+* XMAR from VOUT with its gate at 0 V, and RGL. Every node of the stage
+* but VOUT sits at VOUT - vsmall, so RGR carries nothing, and XMAL is
+* off with its gate at VOUT.
+Vgate_pump    gate_pump    0  {vout - vsmall}
 Vgate_vout    gate_vout    0  {vout}
-Vgate_gr      xgate.gr     0  {vdd - vsmall}
-Vgate_gl      xgate.gl     0  {vdd - vres}
+Vgate_gr      xgate.gr     0  {vout - vsmall}
+Vgate_gl      xgate.gl     0  {vout - vsmall - vres}
 Xgate gate_pump gate_pump gate_pump gate_pump gate_vout gate_vout 0 transfer
 
 .meas tran r_m1      find par('-vsmall/i(Vboost_pumpl)') at=0
@@ -44,7 +46,7 @@ Xgate gate_pump gate_pump gate_pump gate_pump gate_vout gate_vout 0 transfer
 .meas tran r_m4_conv find par('vsmall/i(Von_outl_conv)') at=0
 .meas tran r_g       find par('vres/i(Vgate_gl)')        at=0
 .meas tran i_gr      find i(Vgate_gr)                    at=0
-.meas tran r_ma      param='vsmall/(i_gr - vsmall/r_g)'
+.meas tran r_ma      param='vsmall/i_gr'
 
 * ------------------------------------------------------------------
 * Gate fall through RGL at the left rising edge
@@ -65,6 +67,21 @@ Xedge edge_pumpl edge_pumpr edge_vout edge_vout edge_vout edge_vout 0 transfer
 .meas tran tau_rc    param='r_g*c_g'
 .meas tran ma_rc     param='r_ma*c_g'
 
-.save v(edge_pumpr) v(xedge.gl) i(Vboost_pumpl) i(Von_outl) i(Von_outl_conv)
+* ------------------------------------------------------------------
+* Turn-off of the outgoing device
+* ------------------------------------------------------------------
+* M4R delivers with GR at the low PUMPL, then LSR falls and XMAR ties
+* GR to VOUT. t_off runs to GR within 0.1 V of VOUT.
+Voff_pumpl    off_pumpl    0  {vdd}
+Voff_pumpr    off_pumpr    0  {2*vdd}
+Voff_vout     off_vout     0  {vout}
+Voff_lsr      off_lsr      0  pwl(0 {vout} 10n {vout} 10.3n 0)
+Xoff off_pumpl off_pumpr off_vout off_vout off_vout off_vout off_lsr transfer
+
+.meas tran t_lsr     when v(off_lsr)='vout/2' fall=1
+.meas tran t_gr      when v(xoff.gr)='vout - 0.1' rise=1
+.meas tran t_off     param='t_gr - t_lsr'
+
+.save v(off_lsr) v(xoff.gr) v(edge_pumpr) v(xedge.gl) i(Vboost_pumpl) i(Von_outl) i(Von_outl_conv)
 + i(Vgate_gl) i(Vgate_gr)
 .tran 10p 120n 0 50p

@@ -13,6 +13,12 @@ RL OUTL PUMPL 1
 RR OUTR PUMPR 1
 .ends
 
+* Same ports again, with the VOUT pin's current drawn from the LSL net,
+* so a source on that net sets the current into the VOUT pin (pin 5).
+.subckt vout_dummy PUMPL PUMPR OUTL OUTR VOUT LSL LSR
+RV VOUT LSL 1
+.ends
+
 * ------------------------------------------------------------------
 * Supply and clock
 * ------------------------------------------------------------------
@@ -80,11 +86,22 @@ IF8   pumpl8 0 pulse(0 -1m  3.25n 1n 1n 49.25n 100n)
 IO8   pumpl8 0 pwl(0 0 1020n 0 1021n 2m 1022n 2m 1023n 0 2020n 0 2021n 2m 2022n 2m 2023n 0)
 
 * ------------------------------------------------------------------
+* Transfer stage VOUT pin
+* ------------------------------------------------------------------
+* 0.5 mA into the pin for 10.1 ns after every edge (5.05 pC), then 2 mA
+* out of it for 1.1 ns (2.2 pC), as the turn-off path and a
+* drain-to-well diode would give.
+X10   pumpl10 pumpr10 vout vout vout lsl10 0 vout_dummy
+IMA10 lsl10 0 pulse(0 0.5m 2n  0.1n 0.1n 10n 100n)
+IDI10 0 lsl10 pulse(0 2m   20n 0.1n 0.1n 1n  100n)
+
+* ------------------------------------------------------------------
 * Probes and run
 * ------------------------------------------------------------------
 * A pin is named by its number, since ngspice 45 ignores I(X1,OUTL).
 .probe I(X1,3) I(X1,4) I(X2,3) I(X2,4) I(X3,3) I(X3,4) I(X4,3) I(X4,4)
 .probe I(X5,3) I(X5,4) I(X6,3) I(X6,4) I(X7,3) I(X7,4) I(X8,3) I(X8,4)
+.probe I(X10,5)
 
 .control
 set num_threads=1
@@ -92,7 +109,7 @@ set numdgt=12
 tran 0.1n 2.05u
 set wr_singlescale
 set wr_vecnames
-wrdata edge_charge_pulses.txt v(clk) x1:outl#branch x1:outr#branch x2:outl#branch x2:outr#branch x3:outl#branch x3:outr#branch x4:outl#branch x4:outr#branch x5:outl#branch x5:outr#branch x6:outl#branch x6:outr#branch x7:outl#branch x7:outr#branch x8:outl#branch x8:outr#branch
+wrdata edge_charge_pulses.txt v(clk) x1:outl#branch x1:outr#branch x2:outl#branch x2:outr#branch x3:outl#branch x3:outr#branch x4:outl#branch x4:outr#branch x5:outl#branch x5:outr#branch x6:outl#branch x6:outr#branch x7:outl#branch x7:outr#branch x8:outl#branch x8:outr#branch x10:vout#branch
 .endc
 
 .end
