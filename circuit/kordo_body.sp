@@ -7,4 +7,4 @@
 .include kordo_core.sp
 
 * OUTL and OUTR join VOUT here, so each device's current is its pin's
-Xtransfer PUMPL PUMPR VOUT VOUT VOUT LSL LSR transfer
+Xtransfer PUMPL PUMPR VOUT VOUT VOUT LSL LSR VDD VSS transfer

@@ -5,5 +5,5 @@
 * resistor and no turn-off PMOS.
 .subckt kordo_conventional CLK VDD VOUT VSS
 .include kordo_core.sp
-Xtransfer PUMPL PUMPR VOUT VOUT VOUT LSL LSR transfer_conventional
+Xtransfer PUMPL PUMPR VOUT VOUT VOUT LSL LSR VDD VSS transfer_conventional
 .ends kordo_conventional

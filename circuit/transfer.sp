@@ -2,7 +2,7 @@
 * transfer.sp  Transfer pair with slowed turn-on
 * ------------------------------------------------------------------
 
-.subckt transfer PUMPL PUMPR OUTL OUTR VOUT LSL LSR
+.subckt transfer PUMPL PUMPR OUTL OUTR VOUT LSL LSR VDD VSS
 
 * Transfer pair
 XM4L  PUMPL GL OUTL VOUT   sky130_fd_pr__pfet_g5v0d10v5  l=0.5 w=592 nf=16

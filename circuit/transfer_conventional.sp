@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------
 
 * LSL and LSR are left open, so that both netlists share one port list.
-.subckt transfer_conventional PUMPL PUMPR OUTL OUTR VOUT LSL LSR
+.subckt transfer_conventional PUMPL PUMPR OUTL OUTR VOUT LSL LSR VDD VSS
 
 * Transfer pair
 XM4L  PUMPL PUMPR OUTL VOUT  sky130_fd_pr__pfet_g5v0d10v5  l=0.5 w=592 nf=16

@@ -79,7 +79,7 @@ VUPBR   UPBR   0    PULSE({vdd} 0 {half + tup} 0.2n 0.2n {half - tup - 0.2n} {2*
 Xshiftl UPL UPBL LSL VOUT 0 level_shifter
 Xshiftr UPR UPBR LSR VOUT 0 level_shifter
 Xbooster VDD PUMPL PUMPR 0 booster
-Xtransfer PUMPL PUMPR VOUT VOUT VOUT LSL LSR transfer
+Xtransfer PUMPL PUMPR VOUT VOUT VOUT LSL LSR VDD 0 transfer
 XOUTCAP VOUT   0    sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=275
 BLOAD   VOUT   0    I = {iload} * min(max(V(VOUT), 0), 1)
 

@@ -34,7 +34,7 @@ Vwell    well     0  {vout}
 Xdrive_in   clock in  vdd 0 driver
 Xdrive_inb  in    inb vdd 0 driver
 Xshift in inb out vout 0 level_shifter
-Xload load_pumpl load_pumpr well well well out well transfer
+Xload load_pumpl load_pumpr well well well out well vdd 0 transfer
 Cwire out 0 20f
 
 .meas tran t_in_fall   when v(in)='vdd/2' fall=2
@@ -52,7 +52,7 @@ Xdrive_stress_in   clock      in_stress  vdd 0 driver
 Xdrive_stress_inb  in_stress  inb_stress vdd 0 driver
 Xstress in_stress inb_stress out_stress vout_stress 0 level_shifter
 Xload_stress load_pumpl load_pumpr vout_stress vout_stress vout_stress
-+ out_stress vout_stress transfer
++ out_stress vout_stress vdd 0 transfer
 Cwire_stress out_stress 0 20f
 
 * Largest gate-source or gate-drain voltage of any device in Xstress
@@ -72,7 +72,7 @@ Xdrive_start_in   clock     in_start  vdd 0 driver
 Xdrive_start_inb  in_start  inb_start vdd 0 driver
 Xstart in_start inb_start out_start vout_start 0 level_shifter
 Xload_start vout_start vout_start vout_start vout_start vout_start
-+ out_start vout_start transfer
++ out_start vout_start vdd 0 transfer
 Cwire_start out_start 0 20f
 
 * Static current is taken here once VOUT is flat, because in the copy

@@ -27,9 +27,9 @@ Von_pumpl     on_pumpl     0  {vout}
 Von_pumpr     on_pumpr     0  {vdd}
 Von_outl      on_outl      0  {vout - vsmall}
 Von_vout      on_vout      0  {vout}
-Xon on_pumpl on_pumpr on_outl on_vout on_vout on_vout on_vout transfer
+Xon on_pumpl on_pumpr on_outl on_vout on_vout on_vout on_vout on_pumpr 0 transfer
 Xon_conv on_pumpl on_pumpr on_outl_conv on_vout on_vout on_vout on_vout
-+ transfer_conventional
++ on_pumpr 0 transfer_conventional
 Von_outl_conv on_outl_conv 0  {vout - vsmall}
 
 * XMAR from VOUT with its gate at 0 V, and RGL. Every node of the stage
@@ -39,7 +39,7 @@ Vgate_pump    gate_pump    0  {vout - vsmall}
 Vgate_vout    gate_vout    0  {vout}
 Vgate_gr      xgate.gr     0  {vout - vsmall}
 Vgate_gl      xgate.gl     0  {vout - vsmall - vres}
-Xgate gate_pump gate_pump gate_pump gate_pump gate_vout gate_vout 0 transfer
+Xgate gate_pump gate_pump gate_pump gate_pump gate_vout gate_vout 0 gate_pump 0 transfer
 
 .meas tran r_m1      find par('-vsmall/i(Vboost_pumpl)') at=0
 .meas tran r_m4      find par('vsmall/i(Von_outl)')      at=0
@@ -55,7 +55,7 @@ Xgate gate_pump gate_pump gate_pump gate_pump gate_vout gate_vout 0 transfer
 Vedge_pumpl   edge_pumpl   0  pwl(0 {vdd}   10n {vdd}   11n {2*vdd})
 Vedge_pumpr   edge_pumpr   0  pwl(0 {2*vdd} 10n {2*vdd} 11n {vdd})
 Vedge_vout    edge_vout    0  {vout}
-Xedge edge_pumpl edge_pumpr edge_vout edge_vout edge_vout edge_vout 0 transfer
+Xedge edge_pumpl edge_pumpr edge_vout edge_vout edge_vout edge_vout 0 edge_pumpl 0 transfer
 
 .meas tran t_edge    when v(edge_pumpr)='1.5*vdd' fall=1
 .meas tran t_gate    when v(xedge.gl)='1.368*vdd' fall=1
@@ -76,7 +76,7 @@ Voff_pumpl    off_pumpl    0  {vdd}
 Voff_pumpr    off_pumpr    0  {2*vdd}
 Voff_vout     off_vout     0  {vout}
 Voff_lsr      off_lsr      0  pwl(0 {vout} 10n {vout} 10.3n 0)
-Xoff off_pumpl off_pumpr off_vout off_vout off_vout off_vout off_lsr transfer
+Xoff off_pumpl off_pumpr off_vout off_vout off_vout off_vout off_lsr off_pumpl 0 transfer
 
 .meas tran t_lsr     when v(off_lsr)='vout/2' fall=1
 .meas tran t_gr      when v(xoff.gr)='vout - 0.1' rise=1
