@@ -2,10 +2,11 @@
 # Makefile  Kordo benches, tests and sign-off
 # ------------------------------------------------------------------
 SIGNOFF ?= signoff
+MAGIC   ?= magic
 CONFIG  := signoff/kordo.toml
 CORNER  ?= tt
 
-.PHONY: all tools typical test check blocks clean
+.PHONY: all tools typical test check layout blocks clean
 
 # ------------------------------------------------------------------
 # Main job: start-up and steady state at the typical corner
@@ -35,6 +36,14 @@ test: tools
 
 check: test
 	$(SIGNOFF) run $(CONFIG)
+
+# ------------------------------------------------------------------
+# Layout of the drawn blocks, into build/layout
+# ------------------------------------------------------------------
+layout: tools
+	@command -v $(MAGIC) > /dev/null || { echo "error: $(MAGIC) is not installed" >&2; exit 1; }
+	$(MAGIC) -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+	    layout/core.tcl < /dev/null
 
 # ------------------------------------------------------------------
 # Block benches at one corner, outside sign-off
