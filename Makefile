@@ -4,6 +4,7 @@
 SIGNOFF ?= signoff
 MAGIC   ?= magic
 CONFIG  := signoff/kordo.toml
+DRAWN   := signoff/booster.toml signoff/level_shifter.toml
 CORNER  ?= tt
 
 .PHONY: all tools typical test check layout blocks clean
@@ -34,8 +35,13 @@ typical: tools
 test: tools
 	tclsh tests/all.tcl
 
-check: test
-	$(SIGNOFF) run $(CONFIG)
+# Every configuration runs, and the target fails if any of them fails.
+check: test layout
+	@status=0; \
+	for config in $(CONFIG) $(DRAWN); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------
 # Layout of the drawn blocks, into build/layout
