@@ -2,10 +2,12 @@
 # Makefile  Kordo benches, tests and sign-off
 # ------------------------------------------------------------------
 SIGNOFF ?= signoff
+MAGIC   ?= magic
 CONFIG  := signoff/kordo.toml
+DRAWN   := signoff/booster.toml signoff/level_shifter.toml
 CORNER  ?= tt
 
-.PHONY: all tools typical test check blocks clean
+.PHONY: all tools typical test check layout blocks clean
 
 # ------------------------------------------------------------------
 # Main job: start-up and steady state at the typical corner
@@ -33,8 +35,21 @@ typical: tools
 test: tools
 	tclsh tests/all.tcl
 
-check: test
-	$(SIGNOFF) run $(CONFIG)
+# Every configuration runs, and the target fails if any of them fails.
+check: test layout
+	@status=0; \
+	for config in $(CONFIG) $(DRAWN); do \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	exit $$status
+
+# ------------------------------------------------------------------
+# Layout of the drawn blocks, into build/layout
+# ------------------------------------------------------------------
+layout: tools
+	@command -v $(MAGIC) > /dev/null || { echo "error: $(MAGIC) is not installed" >&2; exit 1; }
+	$(MAGIC) -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+	    layout/core.tcl < /dev/null
 
 # ------------------------------------------------------------------
 # Block benches at one corner, outside sign-off
