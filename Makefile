@@ -7,7 +7,7 @@ CONFIG  := signoff/kordo.toml
 DRAWN   := signoff/booster.toml signoff/level_shifter.toml
 CORNER  ?= tt
 
-.PHONY: all tools typical test check layout blocks clean
+.PHONY: all tools typical test check layout plots blocks clean
 
 # ------------------------------------------------------------------
 # Main job: start-up and steady state at the typical corner
@@ -50,6 +50,11 @@ layout: tools
 	@command -v $(MAGIC) > /dev/null || { echo "error: $(MAGIC) is not installed" >&2; exit 1; }
 	$(MAGIC) -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 	    layout/core.tcl < /dev/null
+
+# Picture of the drawn core, committed under doc/plots
+plots: layout
+	klayout -zz -r scripts/layout_png.py -rd out=doc/plots/core_layout.png \
+	    -rd cells="level_shifter booster transfer"
 
 # ------------------------------------------------------------------
 # Block benches at one corner, outside sign-off

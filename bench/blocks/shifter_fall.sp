@@ -22,9 +22,8 @@ Xdrive_inb  in     inb  vdd  0  driver
 * ------------------------------------------------------------------
 * Shifter and load
 * ------------------------------------------------------------------
-* The load is the gate of a 100 um by 0.5 um turn-off PMOS with its
-* source, drain and well at VOUT, plus 20 fF of wire. It is heavier
-* than the 40 um XMAL of the transfer stage, to leave room for resizing.
+* The load is the gate of a 100 um by 0.5 um turn-off PMOS, as XMAL is,
+* with its source, drain and well at VOUT, plus 20 fF of wire.
 Xshifter  in inb out vout 0 level_shifter
 XMload    vout out vout vout sky130_fd_pr__pfet_g5v0d10v5 l=0.5 w=100
 +         ad=29 as=29 pd=200.58 ps=200.58
