@@ -49,15 +49,40 @@ proc device {name model x y width fingers parameters} {
     box values [grid -500] [grid -500] [grid -500] [grid -500]
     magic::gencell sky130::$model $name w [expr {$width / double($fingers)}] \
         nf $fingers {*}$parameters guard 0
+    centre $name mvnfet,mvpfet $x $y
+}
+
+# Move a generated cell so that its shapes on the given layers are
+# centred on x y
+proc centre {name layers x y} {
     select cell $name
     select clear
-    select area mvnfet,mvpfet
+    select area $layers
     lassign [select bbox] x1 y1 x2 y2
     select cell $name
     set dx [expr {$x - ($x1 + $x2) / 400.0}]
     set dy [expr {$y - ($y1 + $y2) / 400.0}]
     move [format %.3fum $dx] [format %.3fum $dy]
     select clear
+}
+
+# Row of res_high_po_1p41 segments centred on x y, running upwards. The
+# generator sets them 1.89 um apart, with a 1.31 um by 2.1 um metal1
+# head at each end.
+proc resistor_row {name x y length count} {
+    box values [grid -500] [grid -500] [grid -500] [grid -500]
+    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 $name l $length \
+        nx $count guard 0
+    centre $name xhrpoly $x $y
+}
+
+proc segment {x count k} {
+    return [expr {$x + ($k - ($count - 1) / 2.0) * 1.89}]
+}
+
+# Centre of a segment's head above (1) or below (-1) the row centre
+proc head {y length side} {
+    return [expr {$y + $side * ($length / 2.0 + 1.0)}]
 }
 
 # Vertical via1 column on a diffusion strip or a metal1 line
@@ -450,11 +475,214 @@ proc level_shifter {} {
 }
 
 # ------------------------------------------------------------------
+# Transfer stage
+# ------------------------------------------------------------------
+# XM4L and XM4R sit side by side in one orientation, with every strip
+# doubled in metal2. Odd strips are drains, strapped in metal3 over the
+# upper half (PUMPL, PUMPR), and even strips are sources, strapped over
+# the lower half (OUTL, OUTR). Above the pair, the gate channel holds the
+# GL and GR lines, and the upper row holds XMAL, the gate resistor row
+# and XMAR. The resistor row is ordered dummy, RGL1, RGR2, RGR1, RGL2,
+# dummy, which is common-centroid and keeps each side's nets on its own
+# half. Everything sits in the VOUT n-well inside its n+ ring, with the
+# VSS p+ ring and the VDD n-well ring around it.
+
+proc transfer {} {
+    set main_width      592
+    set main_fingers    16
+    set switch_width    100
+    set switch_fingers  4
+    set length          0.5
+    set resistor_length 14
+    set segments        6
+
+    new_cell transfer
+    set pfet sky130_fd_pr__pfet_g5v0d10v5
+
+    # Transfer pair
+    set half   [half_width $main_fingers $length]
+    set centre [expr {$half + 0.5}]
+    set top    [expr {$main_width / double($main_fingers) / 2.0}]
+    device XM4L $pfet -$centre 0 $main_width $main_fingers [list l $length]
+    device XM4R $pfet  $centre 0 $main_width $main_fingers [list l $length]
+
+    # Strap rows
+    set strap_pump [list 0.4 [expr {$top - 0.25}]]
+    set strap_out  [list [expr {-$top + 0.25}] -0.4]
+
+    # Sources and drains
+    foreach x [list -$centre $centre] {
+        for {set k 0} {$k <= $main_fingers} {incr k} {
+            set xs [strip $x $main_fingers $length $k]
+            via1_column $xs -$top $top
+            if {$k % 2 == 0} {
+                lassign $strap_out y1 y2
+            } else {
+                lassign $strap_pump y1 y2
+            }
+            via2_column $xs [expr {$y1 + 0.2}] [expr {$y2 - 0.2}]
+        }
+    }
+
+    # Gate bars, joined by a metal2 line on each outer side that rises
+    # to the gate track in the channel
+    set pad   [expr {$top + 0.275}]
+    set edge  [expr {$centre + $half + 0.9}]
+    set track [expr {$pad + 0.825}]
+    foreach x [list -$centre $centre] side {-1 1} {
+        set first [gate $x $main_fingers $length 0]
+        set last  [gate $x $main_fingers $length [expr {$main_fingers - 1}]]
+        set line  [expr {$side * $edge}]
+        foreach y [list $pad -$pad] {
+            set bar1 [expr {min($first - 0.23, $line - 0.16)}]
+            set bar2 [expr {max($last + 0.23, $line + 0.16)}]
+            rect m1 $bar1 [expr {$y - 0.115}] $bar2 [expr {$y + 0.115}]
+        }
+        stack $line [expr {$pad + 0.075}]
+        stack $line [expr {-$pad - 0.075}]
+        rect m2 [expr {$line - 0.16}] [expr {-$pad - 0.265}] [expr {$line + 0.16}] [expr {$track + 0.2}]
+    }
+
+    # Turn-off switches, drain on the odd strips, gate contacts facing
+    # the channel
+    set switch_half [half_width $switch_fingers $length]
+    set switch_x    [expr {$edge - 0.66 - $switch_half}]
+    set switch_y1   [expr {$track + 1.4}]
+    set switch_tall [expr {$switch_width / double($switch_fingers)}]
+    set switch_y2   [expr {$switch_y1 + $switch_tall}]
+    set switch_pad  [expr {$switch_y1 - 0.275}]
+    device XMAL $pfet -$switch_x [expr {$switch_y1 + $switch_tall / 2.0}] \
+        $switch_width $switch_fingers [list l $length topc 0 botc 1]
+    device XMAR $pfet  $switch_x [expr {$switch_y1 + $switch_tall / 2.0}] \
+        $switch_width $switch_fingers [list l $length topc 0 botc 1]
+
+    # Gate resistor row, its lower heads 0.6 um clear of the pair's gate
+    # contacts
+    set row_y [expr {$top + 0.485 + 0.6 + $resistor_length / 2.0 + 2.08}]
+    resistor_row RG 0 $row_y $resistor_length $segments
+    set low  [head $row_y $resistor_length -1]
+    set high [head $row_y $resistor_length 1]
+
+    # VOUT n+ ring and n-well
+    set n_x  [expr {$edge + 0.16 + 0.6 + 0.41}]
+    set n_y1 [expr {-$pad - 0.265 - 0.6 - 0.41}]
+    set n_y2 [expr {$switch_y2 + 1.21}]
+    ring mvnsd mvnsc -$n_x $n_y1 $n_x $n_y2
+    set well_x  [expr {$n_x + 0.4}]
+    set well_y1 [expr {$n_y1 - 0.4}]
+    set well_y2 [expr {$n_y2 + 0.4}]
+    set rail [expr {$n_y2 - 0.2}]
+
+    # Switch sources to the ring, drains down to the gate track, gates
+    # to a stack over the outer line
+    foreach x [list -$switch_x $switch_x] side {-1 1} {
+        for {set k 0} {$k <= $switch_fingers} {incr k} {
+            set xs [strip $x $switch_fingers $length $k]
+            if {$k % 2 == 0} {
+                rect m1 [expr {$xs - 0.115}] $switch_y1 [expr {$xs + 0.115}] $rail
+            } else {
+                via1_column $xs $switch_y1 $switch_y2
+                rect m2 [expr {$xs - 0.16}] [expr {$track - 0.2}] [expr {$xs + 0.16}] [expr {$switch_y1 + 0.5}]
+            }
+        }
+        set line  [expr {$side * $edge}]
+        set first [gate $x $switch_fingers $length 0]
+        set last  [gate $x $switch_fingers $length [expr {$switch_fingers - 1}]]
+        set bar1 [expr {min($first - 0.23, $line - 0.16)}]
+        set bar2 [expr {max($last + 0.23, $line + 0.16)}]
+        rect m1 $bar1 [expr {$switch_pad - 0.115}] $bar2 [expr {$switch_pad + 0.115}]
+        stack $line $switch_pad m3
+    }
+
+    # Segment positions
+    set x_rgl1 [segment 0 $segments 1]
+    set x_rgr2 [segment 0 $segments 2]
+    set x_rgr1 [segment 0 $segments 3]
+    set x_rgl2 [segment 0 $segments 4]
+
+    # Dummy segments, both heads on VOUT
+    foreach k [list 0 [expr {$segments - 1}]] {
+        set x [segment 0 $segments $k]
+        rect m1 [expr {$x - 0.655}] [expr {$low - 1.05}] [expr {$x + 0.655}] $rail
+    }
+
+    # GL and GR to the gate tracks
+    foreach x [list $x_rgl1 $x_rgr1] {
+        stack $x [expr {$low - 0.5}]
+        rect m2 [expr {$x - 0.16}] [expr {$track - 0.2}] [expr {$x + 0.16}] [expr {$low - 0.5}]
+    }
+    rect m2 [expr {-$edge - 0.16}] [expr {$track - 0.2}] [expr {$x_rgl1 + 0.16}] [expr {$track + 0.2}]
+    rect m2 [expr {$x_rgr1 - 0.16}] [expr {$track - 0.2}] [expr {$edge + 0.16}] [expr {$track + 0.2}]
+
+    # PUMPL and PUMPR down to the drain straps
+    lassign $strap_pump y1 y2
+    foreach x [list $x_rgr2 $x_rgl2] {
+        stack $x [expr {$low + 0.5}] m3
+        rect m3 [expr {$x - 0.2}] [expr {$y2 - 1}] [expr {$x + 0.2}] [expr {$low + 0.7}]
+    }
+
+    # GL_MID in metal2 over GR_MID
+    stack $x_rgl1 $high
+    stack $x_rgl2 $high
+    rect m2 [expr {$x_rgl1 - 0.16}] [expr {$high - 0.2}] [expr {$x_rgl2 + 0.16}] [expr {$high + 0.2}]
+    rect m1 $x_rgr2 [expr {$high - 0.5}] $x_rgr1 [expr {$high + 0.5}]
+
+    # VSS p+ ring
+    set p_x  [expr {$well_x + 0.8}]
+    set p_y1 [expr {$well_y1 - 0.8}]
+    set p_y2 [expr {$well_y2 + 0.8}]
+    ring mvpsd mvpsc -$p_x $p_y1 $p_x $p_y2
+
+    # VDD n-well ring, 2 um from the VOUT well, the spacing of two
+    # thick-oxide wells
+    set v_x  [expr {$p_x + 2.01}]
+    set v_y1 [expr {$p_y1 - 2.01}]
+    set v_y2 [expr {$p_y2 + 2.01}]
+    ring mvnsd mvnsc -$v_x $v_y1 $v_x $v_y2
+    set outer_x  [expr {$v_x + 0.4}]
+    set outer_y1 [expr {$v_y1 - 0.4}]
+    set outer_y2 [expr {$v_y2 + 0.4}]
+    rect nwell -$outer_x $outer_y1 $outer_x $outer_y2
+    box values [grid [expr {-$v_x + 0.81}]] [grid [expr {$v_y1 + 0.81}]] \
+               [grid [expr {$v_x - 0.81}]] [grid [expr {$v_y2 - 0.81}]]
+    erase nwell
+
+    # The VOUT well is painted after the ring's hole is cut, which would
+    # otherwise erase it
+    rect nwell -$well_x $well_y1 $well_x $well_y2
+
+    # Metal3 straps and the switch gate tracks
+    foreach strap [list $strap_pump $strap_out] {
+        lassign $strap y1 y2
+        rect m3 -$outer_x $y1 -0.4 $y2
+        rect m3 0.4 $y1 $outer_x $y2
+    }
+    track -$outer_x -$edge $switch_pad
+    track $edge $outer_x $switch_pad
+
+    # Ports
+    set pin_x [expr {$outer_x - 1}]
+    lassign $strap_pump y1 y2
+    pin PUMPL 1 m3 -$outer_x $y1 -$pin_x $y2
+    pin PUMPR 2 m3 $pin_x $y1 $outer_x $y2
+    lassign $strap_out y1 y2
+    pin OUTL  3 m3 -$outer_x $y1 -$pin_x $y2
+    pin OUTR  4 m3 $pin_x $y1 $outer_x $y2
+    pin VOUT  5 m1 -1 [expr {$n_y2 - 0.37}] 1 [expr {$n_y2 - 0.04}]
+    pin LSL   6 m3 -$outer_x [expr {$switch_pad - 0.2}] -$pin_x [expr {$switch_pad + 0.2}]
+    pin LSR   7 m3 $pin_x [expr {$switch_pad - 0.2}] $outer_x [expr {$switch_pad + 0.2}]
+    pin VDD   8 m1 -1 [expr {$v_y1 + 0.04}] 1 [expr {$v_y1 + 0.37}]
+    pin VSS   9 m1 -1 [expr {$p_y1 + 0.04}] 1 [expr {$p_y1 + 0.37}]
+
+    write_cell transfer
+}
+
+# ------------------------------------------------------------------
 # Cells
 # ------------------------------------------------------------------
 # Magic exits with status 0 after an error in a script, so errors are
 # caught here and turned into a failing status for make.
-foreach cell {booster level_shifter} {
+foreach cell {booster level_shifter transfer} {
     if {[catch {$cell} message]} {
         puts stderr "core.tcl: $cell: $message"
         exit 1
