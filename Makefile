@@ -4,7 +4,7 @@
 SIGNOFF ?= signoff
 MAGIC   ?= magic
 CONFIG  := signoff/kordo.toml
-DRAWN   := signoff/booster.toml signoff/level_shifter.toml
+DRAWN   := signoff/booster.toml signoff/level_shifter.toml signoff/transfer.toml
 CORNER  ?= tt
 
 .PHONY: all tools typical test check layout blocks clean
