@@ -1,36 +1,40 @@
-# Plate lead and reverse charge
+# Plate lead and booster back-conduction
 
 ## 1 Finding
 
-The reverse charge of the transfer pair is set by the plate lead delta in proportion to the plate edge, not by delta alone. With ideal 1 ns plate ramps at VDD 2.5 V and 0.5 mA, the 2 pC limit needs a lead of about 0.45 ns at tt, 0.35 ns at ss_cold and 0.55 ns at ff_hot. The planned window of 0.1 ns to 0.4 ns therefore does not close at tt and ff_hot with 1 ns edges. Every 0.1 ns of lead costs about 2.5 pC an edge of booster back-conduction, so the lead cannot simply be raised.
+Both transfer devices are held off while the plates move, so the plate lead no longer sets the reverse charge. It sets the booster back-conduction instead. A rising plate that moves while the booster device on its own side is still on pushes charge back through that device into VDD, and that device turns off only once the falling pump node has dropped about a threshold below its top. The falling plate must therefore lead, by a time that grows with the plate edge. The lead row of signoff/kordo.toml holds the lead above the bound found here, at every corner and at VDD 1.7 V and 2.5 V.
 
-## 2 Cause
+## 2 Sweep
 
-At the PH1 edge the outgoing device M4R conducts from VOUT into PUMPR as soon as PUMPR falls below VOUT, which takes only the ripple (about 0.1 V to 0.2 V) of its fall. M4R stops only when its gate, which follows PUMPL through MAR, has risen to VOUT - |VTP|, which takes VDD - ripple - |VTP| (about 1.3 V at 2.5 V) of the rise. With linear edges of duration t_r the lead must therefore exceed about t_r (VDD - 2 ripple - |VTP|) / VDD, which is 0.4 to 0.45 t_r at 2.5 V and much less at 1.7 V. The charge falls faster than linearly with the lead, because both the overlap time and the voltage across M4R shrink.
+The sweep runs the real booster, transfer stage and level shifters with stand-in plate drivers (bench/blocks/lead_sweep.sp). Each final pull-up and pull-down is four 220 ohm switches, 55 ohm in all, that close one gap apart and open together, as the divided drivers do. The outgoing UP falls at the clock edge and the incoming UP rises 1.5 gaps after its plate starts. The rising plate starts a set time after the falling one, and the lead is measured at mid-swing, positive while the falling plate leads. Each table comes from `tclsh scripts/lead_sweep.tcl CORNER GAP START ...` at tt, ss_cold and ff_hot. The figures are per edge, worst edge of the last microsecond, at 0.5 mA, and come from schematics with stand-in plates, not from Kordo itself.
 
-## 3 Sweep
+A first version of the bench drove the plates from linear 4 ns ramps through 40 ohm. It read 28.6 pC of back-conduction at a lead of 0.48 ns at tt, because a linear source also holds back the falling pump node, which floats while both transfer devices are off and which a single segment of the real driver moves quickly. The switch stand-in replaced it.
 
-The sweep holds the real booster, transfer stage and level shifters, with ideal plate ramps through 40 ohm in place of the plate drivers (bench/blocks/lead_sweep.sp, run by `tclsh scripts/blockbench.tcl lead_sweep CORNER delta=Dn vdd=2.5`, then bench/edge_charge.tcl on its pins.txt). The table gives the reverse charge of the pair and the booster back-conduction per edge, worst edge of the last microsecond, in pC. These are schematic figures with stand-in plates, not figures of Kordo itself.
+The table below gives the back-conduction in pC with a 1 ns gap (10 % to 90 % edges of 1.2 ns to 1.7 ns).
 
-| delta (ns) | tt reverse | tt back | ss_cold reverse | ss_cold back | ff_hot reverse | ff_hot back |
-|-----------:|-----------:|--------:|----------------:|-------------:|---------------:|------------:|
-| -0.4       | 12.37      | 1.80    | 10.87           | 1.12         | 14.06          | 2.74        |
-| -0.2       | 8.87       | 3.86    | 7.62            | 2.95         | 10.28          | 5.00        |
-| 0.0        | 6.04       | 7.13    | 5.06            | 6.07         | 7.18           | 8.36        |
-| 0.1        | 4.88       | 9.28    | 4.02            | 8.18         | 5.89           | 10.50       |
-| 0.2        | 3.88       | 11.69   | 3.13            | 10.60        | 4.77           | 12.88       |
-| 0.3        | 3.01       | 14.32   | 2.37            | 13.25        | 3.78           | 15.45       |
-| 0.4        | 2.27       | 17.08   | 1.72            | 16.06        | 2.92           | 18.16       |
-| 0.5        | 1.64       | 19.94   | 1.18            | 18.98        | 2.21           | 21.00       |
-| 0.6        | 1.13       | 22.89   | 0.76            | 21.96        | 1.63           | 23.93       |
-| 0.8        | 0.49       | 28.99   | 0.27            | 28.03        | 0.89           | 30.05       |
+| Lead at 2.5 V (ns) | tt | ss_cold | ff_hot | Lead at 1.7 V (ns) | tt | ss_cold | ff_hot |
+|---:|---:|---:|---:|---:|---:|---:|---:|
+| about 0.0 | 11.60 | 10.87 | 12.37 | about -0.15 | 4.78 | 3.65 | 5.60 |
+| 0.18 to 0.28 | 5.27 | 4.56 | 6.02 | about 0.0 | 1.22 | 0.70 | 1.82 |
+| 0.21 to 0.31 | 2.81 | 2.13 | 3.55 | 0.18 to 0.19 | 0.63 | 0.44 | 0.89 |
+| 0.42 to 0.43 | 1.58 | 1.24 | 2.04 | 0.42 to 0.45 | 0.49 | 0.42 | 0.65 |
+| 0.68 to 0.69 | 1.14 | 0.89 | 1.43 | 0.69 to 0.71 | 0.47 | 0.42 | 0.55 |
+| 0.93 | 0.90 | 0.74 | 1.12 | 0.94 to 0.96 | 0.47 | 0.43 | 0.52 |
+| 1.42 | 0.78 | 0.72 | 0.87 | 1.43 to 1.45 | 0.48 | 0.45 | 0.53 |
 
-At tt with 0.5 ns ramps the same sweep gives 3.85 pC at a lead of 0 ns, 1.60 pC at 0.2 ns and 0.97 pC at 0.3 ns, with 9.5 pC and 12.4 pC of back-conduction. With 2 ns ramps it gives 5.97 pC at 0.4 ns and 3.27 pC at 0.8 ns. The needed lead scales with the edge, as section 2 predicts.
+The table below gives the same with a 2 ns gap (edges of 1.3 ns to 2.1 ns, near those of the divided driver at 2.5 V).
 
-## 4 Whole circuit
+| Lead at 2.5 V (ns) | tt | ss_cold | ff_hot | Lead at 1.7 V (ns) | tt | ss_cold | ff_hot |
+|---:|---:|---:|---:|---:|---:|---:|---:|
+| 0.18 to 0.29 | 5.58 | 4.83 | 6.37 | about 0.0 | 1.42 | 0.83 | 2.06 |
+| 0.42 | 2.44 | 2.09 | 2.91 | 0.42 to 0.45 | 0.81 | 0.54 | 1.12 |
+| 0.92 | 1.74 | 1.42 | 2.06 | 0.93 to 0.95 | 0.55 | 0.46 | 0.75 |
+| 1.41 to 1.42 | 1.00 | 0.80 | 1.26 | 1.42 to 1.44 | 0.49 | 0.45 | 0.56 |
+| 1.90 to 1.91 | 0.78 | 0.73 | 0.90 | 1.91 to 1.94 | 0.49 | 0.45 | 0.53 |
+| 2.87 to 2.89 | 0.77 | 0.72 | 0.84 | 2.88 to 2.92 | 0.49 | 0.45 | 0.53 |
 
-In the whole doubler the plate drivers give a lead of 0.135 ns to 0.161 ns at the three corners (VDD 2.5 V, `signoff run signoff/kordo.toml`, steady bench). The rising pump node cannot move while the booster device that the falling node gates is still on, so the lead barely helps. The pair then returns 7.06 pC at ss_cold, 8.88 pC at tt and 10.76 pC at ff_hot an edge, and the booster back-conducts 15.9 pC, 19.8 pC and 24.3 pC. At no load at tt the figures are 14.6 pC and 30.5 pC, and they take most of the 0.666 mA idle current. With a draft of the plate driver that gave 0.663 mA, the plate drivers drew 0.618 mA of it (the back-conduction is charged through them), the booster 0.030 mA net and the non-overlap generator 0.015 mA, and the level shifters took 0.030 mA from VOUT.
+The reverse charge of the pair stays between 0.11 pC and 0.15 pC at every point, whatever the lead, because both turn-off PMOS hold their gates at VOUT across the plate edges.
 
-## 5 Consequence
+## 3 Bound
 
-A falling plate that leads is never acceptable (8.9 pC at -0.2 ns, tt). The reverse charge row can be met with a lead near 0.3 ns only if the plate edges are near 0.5 ns at 2.5 V, which raises the shared charge rate of every edge and works against the bounce row. The alternatives are a lead of 0.5 ns to 0.6 ns with 1 ns edges, paid for in back-conduction and idle current, or a change to the turn-off network, which needs a review before it is built.
+The bound is the least lead at which the back-conduction is 2 pC per edge or less at every corner. At 5 MHz that is 20 uA of supply current, a small part of the 0.5 mA idle budget. It scales with the edge: about 0.45 ns with 1 ns gaps and about 1.0 ns with 2 ns gaps at 2.5 V, set by ff_hot, and under 0.5 ns at 1.7 V, where the booster device turns off after a smaller fall. Leads beyond about twice the bound buy nothing, since the back-conduction settles near 0.8 pC at 2.5 V and 0.5 pC at 1.7 V, the charge that the pump-node parasitics and the booster gates take from VDD in any case.
