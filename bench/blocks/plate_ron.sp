@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------
-* plate_ron.sp  On-resistance of the final plate-driver devices
+* plate_ron.sp  On-resistance of the whole final plate-driver devices
 * ------------------------------------------------------------------
 .include ../../circuit/plate_driver.sp
 
@@ -13,10 +13,16 @@ Vnegate off 0 0
 * ------------------------------------------------------------------
 * One driver per final device
 * ------------------------------------------------------------------
-* PU asserted: the chain holds the PMOS gate at VSS, so VSG = vdd.
-Xpullup   on  off plate_up   vdd 0 plate_driver
-* PD asserted: the chain holds the NMOS gate at VDD, so VGS = vdd.
-Xpulldown off on  plate_down vdd 0 plate_driver
+* The operating point has the delay line settled, so every segment of
+* the asserted side is on.
+Xpullup   on  off plate_up   up_p   upb_p   vdd 0 plate_driver
+Xpulldown off on  plate_down up_n   upb_n   vdd 0 plate_driver
+
+* level-shifter inputs, one 30 um NMOS gate and wire each
+Cupp  up_p  0 50f
+Cupbp upb_p 0 50f
+Cupn  up_n  0 50f
+Cupbn upb_n 0 50f
 
 * ------------------------------------------------------------------
 * Small drain-source voltage
@@ -30,7 +36,7 @@ Vdown plate_down 0 {vprobe}
 op
 let ron_pullup_ohm   = vprobe/abs(i(Vup))
 let ron_pulldown_ohm = vprobe/abs(i(Vdown))
-let vsg_pullup       = v(vdd)-v(xpullup.gate_p)
-let vgs_pulldown     = v(xpulldown.gate_n)
-print ron_pullup_ohm ron_pulldown_ohm vsg_pullup vgs_pulldown
+let vsg_pullup_min   = v(vdd)-max(max(v(xpullup.gp1), v(xpullup.gp2)), max(v(xpullup.gp3), v(xpullup.gp4)))
+let vgs_pulldown_min = min(min(v(xpulldown.gn1), v(xpulldown.gn2)), min(v(xpulldown.gn3), v(xpulldown.gn4)))
+print ron_pullup_ohm ron_pulldown_ohm vsg_pullup_min vgs_pulldown_min
 .endc
