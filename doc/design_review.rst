@@ -31,7 +31,7 @@ Every figure quoted is a schematic figure from the run named beside it.
        on-resistance x C_G(M4) 0.1 ns or less. M4 no stronger than 55 ohm.
      - steady bench (reverse charge per device, back-conduction, lead);
        lead sweep of bench/blocks/lead_sweep.sp
-     - open: 7.06 pC to 10.76 pC over the corners; the booster clamp of the rising pump node defeats the lead (doc/notes/lead_window.md)
+     - closed by DR-11 and DR-13: both turn-off PMOS hold their gates at VOUT across every plate edge, and the reverse charge is a few tenths of a pC at every corner (README, section 2)
    * - DR-2
      - Plate skew between the PMOS-ended and NMOS-ended chains lets the
        falling plate lead (20 pC to 38 pC) or the rising plate lead by
@@ -41,7 +41,7 @@ Every figure quoted is a schematic figure from the run named beside it.
        allowed.
      - lead printed by the steady and bounce benches at every corner;
        bench/blocks/plates.sp at sf and fs
-     - closed: lead 0.135 ns to 0.161 ns in the whole circuit at the three corners at 2.5 V; bench/blocks/plates.sp holds 0.141 ns to 0.303 ns at eight corners and at sf and fs with 1.7 V and 2.5 V (doc/notes/plates.md)
+     - superseded: with both transfer devices held off the falling plate must lead (DR-19); the row plate_lead holds it at 1.2 ns or more at every corner and at 1.7 V and 2.5 V; sf and fs are not run yet (crossings, pending)
    * - DR-3
      - Bounce ratio. Each plate edge draws about 14 pC from die VDD in both
        netlists, while the technique only softens the transfer current
@@ -51,7 +51,7 @@ Every figure quoted is a schematic figure from the run named beside it.
        edge, gate-slope reduction on the plate pull-up. Each attempt
        recorded, the row never eased.
      - bounce bench, windowed and whole-cycle bounce of both netlists
-     - open: ratio 0.742 at tt after three recorded attempts (doc/notes/bounce.md)
+     - closed by DR-12: rows bounce_ratio and bounce_ratio_cycle met at tt (README, section 2); the fairness sweep of DR-18 is not run yet
    * - DR-4
      - A signed integral of OUTL and OUTR reads about -50 pC whatever the
        reverse flow, and the incoming device's reverse pulse hides under
@@ -78,13 +78,13 @@ Every figure quoted is a schematic figure from the run named beside it.
      - minor
      - Budgets restated at 1.4 V (VSB 1.7 V for the booster).
      - bench/blocks/switches.sp at ss_cold; startup bench at ss_cold
-     - closed: booster 54.3 ohm and M4 54.7 ohm at ss_cold; VOUT 3.174 V at ss_cold
+     - closed: booster 54.45 ohm extracted (signoff run signoff/booster.toml) and M4 54.7 ohm schematic at ss_cold; row vout met (README, section 2)
    * - DR-7
      - A tau_on range of 4 ns to 10 ns cannot come from the kit.
      - minor
      - Restated as 5 ns to 8 ns at tt and 10 ns or less at ss_cold.
      - bench/blocks/switches.sp at every corner
-     - closed: tau_on 5.5 ns at tt and 5.6 ns at ss_cold (bench/blocks/switches.sp)
+     - closed: tau_on 5.63 ns schematic and 6.44 ns extracted at tt, 6.61 ns extracted at ss_cold (signoff run signoff/transfer.toml)
    * - DR-8
      - About 30 runs of a 13 us transient barely fit 30 minutes of CI.
      - minor
@@ -98,9 +98,9 @@ Every figure quoted is a schematic figure from the run named beside it.
      - minor
      - The plate edge falls within the first 5 ns of the window at tt.
        The whole-cycle bounce is printed beside the windowed one.
-     - row plate_delay of signoff/kordo.toml; bounce bench
-       (bounce_cycle_mv)
-     - closed: the plate edge lands 4.96 ns after the clock edge at tt, 4.71 ns at ss_cold and 5.11 ns at ff_hot
+     - bounce bench (peak_ns, peak_conventional_ns, ratio_cycle);
+       row bounce_ratio_cycle
+     - superseded by DR-14 and DR-19: the row plate_delay was replaced by bounce_ratio_cycle, which fails when a peak falls after the window
    * - DR-10
      - A model whose output resistance came from the 0.5 mA run would
        agree with the transistors by construction.
@@ -137,7 +137,7 @@ and are listed in the table below.
        vout, bounce_ratio, reverse_charge and efficiency rows, and those
        runs fail if an extracted netlist is missing.
      - signoff/kordo.toml, by the layout key of each drawn cell
-     - open, no block is drawn yet (listed as pending)
+     - closed: the level shifter, booster and transfer stage are drawn, and kordo simulates their extracted netlists for every row (signoff/kordo.toml, layout keys)
    * - R2-2
      - A gate resistor on Kordo's plate pull-up only, with the pull-down
        chain delayed to keep the lead, leaves the conventional netlist with
@@ -147,11 +147,148 @@ and are listed in the table below.
        any slowing of the pull-up comes from predriver sizing. The bounce
        bench prints the lead of both netlists and fails when either leaves
        0.1 ns to 0.4 ns.
-     - rows plate_lead and plate_lead_conventional of signoff/kordo.toml
-       at every corner; bench/bounce.sp
-     - fixed
+     - one plate driver file for both netlists; bench/bounce.sp prints
+       both leads
+     - fixed; the lead window rows were replaced by plate_lead (DR-19),
+       and the conventional doubler's own sweep is DR-18
 
-3 CPU time
+3 Cases from the reviews after the first build
+==============================================
+
+The first build lost the reverse-charge race to the booster, and its plan was
+revised and reviewed twice, by reading and hand calculation. The table below
+holds those findings, DR-11 to DR-23, with the run or test that covers each and
+its status. Figures marked as extracted come from kordo with the drawn level
+shifter, booster and transfer stage extracted (capacitance only) and the
+non-overlap generator and plate drivers as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 24 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-11
+     - Turn-off deadlock: MA shorted the gate to the far pump node, which
+       the booster clamps, so the outgoing device turned off late (7.06 pC
+       to 10.76 pC, 0.666 mA idle).
+     - serious
+     - MA ties the transfer gate to VOUT.
+     - steady bench at every corner (reverse charge per device, MA-path
+       charge); rows reverse_charge and idle_current
+     - closed (README, section 2)
+   * - DR-12
+     - Clean switching unloads the plates: with 1 ns plate edges Kordo's
+       bounce exceeded the conventional doubler's (ratio 1.65 here, 58 mV
+       against 35 mV, with the undivided driver).
+     - serious
+     - Both plate edges ramped by divided final devices turned on in
+       sequence and off at once.
+     - bounce bench, windowed and whole cycle with peak times; rows
+       bounce_ratio and bounce_ratio_cycle
+     - closed (README, section 2); the ramps reach 2.2 ns to 3.1 ns, not the 4 ns
+       to 6 ns planned (doc/notes/plates.md)
+   * - DR-13
+     - Incoming device with slow edges: released at the clock edge, its
+       gate follows the falling far pump node and it conducts before its
+       own node passes VOUT.
+     - serious
+     - The incoming MA is released only by UP, a latch set by its own
+       plate.
+     - steady bench reverse charge per device (reverse_charge_m4l,
+       reverse_charge_m4r) and race_ns at every corner
+     - closed at the three corners; sf and fs wait for the crossings
+       (pending)
+   * - DR-14
+     - Bounce window: a late plate edge puts the conventional doubler's
+       peak after the 10 ns window.
+     - serious
+     - First plate motion within 3 ns, t_d no longer than the break needs,
+       both peaks inside the window.
+     - bounce bench (peak_ns, peak_conventional_ns); row
+       bounce_ratio_cycle; steady bench first_motion_ns
+     - closed: both peaks 7.2 ns to 8.5 ns after the edge, first motion
+       2.9 ns (doc/notes/plates.md)
+   * - DR-15
+     - MA-path charge: the resistors conduct from VOUT for the whole hold,
+       5 pC to 8 pC an edge.
+     - minor
+     - Idle budget restated; t_d and the hold kept short.
+     - steady bench (ma_charge, iin at no load); row idle_current
+     - closed: about 5 pC an edge, idle current met (README, section 2)
+   * - DR-16
+     - VOUT at ss_cold: the slow rising plate costs 10 mV to 25 mV.
+     - minor
+     - Rising edge 10 ns or less at ss_cold.
+     - startup bench at ss_cold (row vout); steady bench rise_end_ns
+     - row vout met (README, section 2); the rising plate ends 14.7 ns after the
+       clock edge at ss_cold and 1.7 V, over the 10 ns budget
+       (doc/notes/plates.md)
+   * - DR-17
+     - Start-up: a turn-off PMOS with its gate low conducts from a gate
+       above VOUT into VOUT and forward-biases the VOUT well.
+     - minor
+     - Start-up text corrected; the pnp run includes the MA drains.
+     - start-up run with pnp_05v5 at every p+ drain in the VOUT well
+     - open: the pnp run is not built yet (pending startup_substrate)
+   * - DR-18
+     - A shared plate driver could suit Kordo and not the conventional
+       doubler. With the divided driver the conventional bounce rose from
+       35 mV to 49 mV at tt.
+     - minor
+     - One plate driver for both netlists; the conventional doubler's
+       bounce swept over ramp and lead, and the ratio against its lowest
+       value reported.
+     - sweep outside CI, recorded in the datasheet
+     - open: the sweep is not run yet (pending fairness_sweep)
+   * - DR-19
+     - Timing with the lead: the booster device turns off only after a
+       part of the falling swing, so the rising plate must wait, and the
+       edge may end after the window.
+     - serious
+     - The lead follows the falling pump node; its bound comes from a
+       sweep of back-conduction against lead.
+     - bench/blocks/lead_sweep.sp with scripts/lead_sweep.tcl
+       (doc/notes/lead_window.md); row plate_lead at every corner, 1.7 V
+       and 2.5 V
+     - closed: bound 1.2 ns; lead 1.41 ns to 1.45 ns at 2.5 V
+   * - DR-20
+     - UP hold at start-up: the incoming gate held at VOUT while its pump
+       node rises a diode above VOUT, 120 pC to 200 pC an edge into the
+       vertical PNP.
+     - serious
+     - pnp run and a 2 mA steady run print the substrate charge; well
+       switching above 1 nC.
+     - start-up run with pnp_05v5; steady run at 2 mA
+     - open: not run yet (pending startup_substrate)
+   * - DR-21
+     - UP threshold: a static gate on the plate switches at 55 % to 60 %
+       of the swing and would clear under droop if set higher.
+     - minor
+     - UP is a latch set by the plate and cleared by PU.
+     - steady bench reverse charge per device and race_ns at every corner
+     - closed at the three corners; sf and fs wait for the crossings
+   * - DR-22
+     - VOUT at ss_cold falls to 3.12 V to 3.14 V with the later turn-on.
+     - minor
+     - Carried in the budget.
+     - startup bench at ss_cold (row vout)
+     - closed (README, section 2)
+   * - DR-23
+     - Level-shifter budget point: the NMOS-to-PMOS ratio grows at no
+       load, 1.7 V and sf at -40 C.
+     - minor
+     - Budget stated at VOUT = 2 VDD, 1.7 V, ss_cold and sf at -40 C.
+     - bench/blocks/level_shifter.sp with vout=2*vdd at ss_cold and
+       sf_cold; row delay_fall of signoff/level_shifter.toml
+     - closed: falling delay 0.96 ns at ss_cold and 0.90 ns at sf_cold
+       (schematic), 1.04 ns extracted at ss_cold, against 1.5 ns
+
+4 CPU time
 ==========
 
 Each bench run takes one ngspice thread. The table below gives the time of

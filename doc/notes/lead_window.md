@@ -33,8 +33,31 @@ The table below gives the same with a 2 ns gap (edges of 1.3 ns to 2.1 ns, near 
 | 1.90 to 1.91 | 0.78 | 0.73 | 0.90 | 1.91 to 1.94 | 0.49 | 0.45 | 0.53 |
 | 2.87 to 2.89 | 0.77 | 0.72 | 0.84 | 2.88 to 2.92 | 0.49 | 0.45 | 0.53 |
 
+The table below gives the same with a 3 ns gap at tt and ff_hot, where the falling edge stretches to 2.5 ns.
+
+| Lead at 2.5 V (ns) | tt | ff_hot | Lead at 1.7 V (ns) | tt | ff_hot |
+|---:|---:|---:|---:|---:|---:|
+| 0.42 to 0.43 | 2.43 | 2.89 | 0.42 to 0.43 | 0.82 | 1.12 |
+| 0.92 | 1.79 | 2.13 | 0.93 to 0.94 | 0.63 | 0.86 |
+| 1.41 | 1.36 | 1.68 | 1.42 to 1.43 | 0.54 | 0.69 |
+| 1.89 to 1.90 | 1.10 | 1.36 | | | |
+| 2.87 | 0.77 | 0.84 | | | |
+
 The reverse charge of the pair stays between 0.11 pC and 0.15 pC at every point, whatever the lead, because both turn-off PMOS hold their gates at VOUT across the plate edges.
 
 ## 3 Bound
 
-The bound is the least lead at which the back-conduction is 2 pC per edge or less at every corner. At 5 MHz that is 20 uA of supply current, a small part of the 0.5 mA idle budget. It scales with the edge: about 0.45 ns with 1 ns gaps and about 1.0 ns with 2 ns gaps at 2.5 V, set by ff_hot, and under 0.5 ns at 1.7 V, where the booster device turns off after a smaller fall. Leads beyond about twice the bound buy nothing, since the back-conduction settles near 0.8 pC at 2.5 V and 0.5 pC at 1.7 V, the charge that the pump-node parasitics and the booster gates take from VDD in any case.
+The bound is the least lead at which the back-conduction is 2 pC per edge or less at every corner. At 5 MHz that is 20 uA of supply current, a small part of the 0.5 mA idle budget. It scales with the edge: about 0.45 ns with 1 ns gaps, about 1.0 ns with 2 ns gaps and about 1.1 ns with 3 ns gaps at 2.5 V, set by ff_hot, and under 0.5 ns at 1.7 V, where the booster device turns off after a smaller fall. The plate_lead row holds the lead at 1.2 ns or more at every corner and at both supplies.
+
+The divided drivers lead by 1.41 ns to 1.45 ns at 2.5 V (section 4). Their falling edge is slower than the stand-in's at ff_hot (3.1 ns), so the whole circuit reads 2.26 pC of back-conduction there, a little above the 2 pC that set the bound. It costs about 3 uA of supply current against the stand-in's figure. Leads beyond about twice the bound buy nothing, since the back-conduction settles near 0.8 pC at 2.5 V and 0.5 pC at 1.7 V, the charge that the pump-node parasitics and the booster gates take from VDD in any case.
+
+## 4 Whole circuit
+
+The table below gives the lead and back-conduction of the whole doubler with the divided drivers, from the steady bench (`signoff sim signoff/kordo.toml steady --corner CORNER`, schematic plate drivers, extracted booster, level shifter and transfer stage). The figures at 1.7 V are at the corner's process and temperature.
+
+| Corner | Lead at 2.5 V (ns) | Back-conduction at 2.5 V (pC) | Lead at 1.7 V (ns) |
+|--------|-------------------:|------------------------------:|-------------------:|
+| tt | 1.45 | 1.54 | see the sign-off run |
+| ss_cold | 1.41 | 1.17 | 3.49 |
+| ff_hot | 1.45 | 2.26 | 2.37 |
+
