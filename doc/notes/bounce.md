@@ -2,7 +2,7 @@
 
 ## 1 Finding
 
-With the segmented plate drivers the bounce ratio is 0.414 at tt and 2.5 V (Kordo 20.3 mV, conventional 49.0 mV), 0.423 at ss_cold and 0.433 at ff_hot, windowed and over the whole cycle alike, with both peaks inside the 10 ns window. These are schematic figures from `signoff sim signoff/kordo.toml bounce --corner C --samples 0`. The mismatch samples were not run.
+With the segmented plate drivers the bounce ratio is 0.414 at tt and 2.5 V (Kordo 20.3 mV, conventional 49.0 mV), 0.423 at ss_cold and 0.433 at ff_hot, windowed and over the whole cycle alike, with both peaks inside the 10 ns window. These are schematic figures from `signoff sim signoff/kordo.toml bounce --corner C --samples 0`, with every block as a schematic. In `signoff run signoff/kordo.toml` on commit a174e81, with the level shifter, booster and transfer stage extracted, the ratio is 0.450 at tt, 0.450 at ss_cold and 0.467 at ff_hot, and the eight mismatch samples at tt read 0.446 to 0.457.
 
 The conventional doubler's bounce rose from 35.3 mV with the first plate drivers to 49.0 mV with the shared segmented driver, because its lead is now slightly negative (-0.08 ns) and its shoot-through lasts through the longer edges. Against its lowest recorded value, 35.3 mV, Kordo's ratio is 0.57. The sweep of the conventional doubler over rising edge time and lead has not been run.
 
