@@ -291,24 +291,27 @@ non-overlap generator and plate drivers as schematics.
 4 CPU time
 ==========
 
-Each bench run takes one ngspice thread. The table below gives the time of
-one run, read from its run folder of `signoff run signoff/kordo.toml`
-(eight runs at once on eight cores, so close to CPU time). The whole spec
-check took 128 s.
+Each bench run takes one ngspice thread. The table below gives the wall time
+of one run, read from its run folder of `signoff run signoff/kordo.toml` on
+commit a174e81, where 23 runs shared eight cores, so each is longer than its
+CPU time. The whole spec check took 547 s.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Simulated time
+     - Runs
      - Time a run
    * - startup
      - 13 us
-     - 49 s to 55 s
+     - 3
+     - 177 s to 180 s
    * - steady
      - 4 us
-     - 28 s to 29 s
+     - 9
+     - 104 s to 117 s
    * - bounce (two netlists)
      - 4 us
-     - 59 s to 64 s
-
+     - 11
+     - 203 s to 258 s
