@@ -100,3 +100,21 @@ In the whole doubler the 420 um turn-off PMOS raised the supply bounce above the
 | delay_fall | ns | 0.52 | 0.77 | 0.44 |
 | v_gate_max | V | 4.69 | 3.84 | 5.12 |
 | startup_ok | | 1 | 1 | 1 |
+
+## 7 Turn-off PMOS tied to VOUT
+
+Sections 2, 3 and 6 describe the first build, whose turn-off PMOS shorted the gate resistor to the opposite pump node. That PMOS could raise the outgoing gate only as fast as the rising pump node, which the booster clamps, so the outgoing device conducted backwards on every edge (7.06 pC to 10.76 pC). XMAL and XMAR now tie their gates to VOUT, with source and well on VOUT, and each is released by its own side's UP through its level shifter. With VSG = VOUT instead of VDD the device is about three times stronger for its width, so 100 um in four fingers meets the 0.1 ns budget, and its gate charge is drawn from VOUT through the level shifter instead of being kicked into the pump nodes.
+
+The table below gives the revised stage from `tclsh scripts/blockbench.tcl switches CORNER`, schematic figures. t_off runs from LSR at half of VOUT to GR within 0.1 V of VOUT, with GR starting at VDD.
+
+| Figure | Unit | tt | ss_cold | ff_hot |
+|--------|------|---:|--------:|-------:|
+| r_ma | ohm | 58.7 | 60.6 | 57.4 |
+| c_g | pF | 0.882 | 0.819 | 0.948 |
+| ma_rc | ns | 0.052 | 0.050 | 0.054 |
+| t_off | ns | 0.217 | 0.222 | 0.221 |
+| tau_on | ns | 5.63 | 5.72 | 5.48 |
+
+The drawn transfer stage adds about 90 fF of wiring to each gate, mostly from the wide straps over the devices, so its extracted tau_on is 6.44 ns at tt, 6.61 ns at ss_cold and 6.21 ns at ff_hot (`signoff run signoff/transfer.toml`). Inside kordo the extracted stage raises the reverse charge at tt from 0.13 pC to 0.45 pC an edge, through the gate-to-drain wiring of the incoming device, against the 2 pC limit.
+
+The level shifter now drives the 100 um XMAL. Its falling output takes 0.96 ns at ss_cold and 0.90 ns at sf and -40 C with VOUT = 2 VDD and VDD 1.7 V (`tclsh scripts/blockbench.tcl level_shifter ss_cold vout=3.4`, and sf_cold), against 1.5 ns.
