@@ -80,6 +80,8 @@ On a fresh machine two commands do all the set-up and work. Each installs tclsh 
 | `make`       | main job: the start-up and steady benches at the typical corner, printing their figures and rows; it exits non-zero when a row at tt is missed |
 | `make check` | the tests of the project's own measurements and the layout, then `signoff run` on signoff/kordo.toml and on each drawn block's configuration, over every corner; this is the test command that CI runs |
 
+`bash .ci/run` on a clean clone with an empty HOME took 642 s on eight cores (commit 98be5e8, whose circuits are those of a174e81), of which the kordo spec check took 590 s; it ended SIGNOFF OPEN for kordo and SIGNOFF PASS for each drawn block.
+
 Other targets are `make test` (the measurement tests alone), `make layout` (the drawn blocks into build/layout), `make plots` (the layout picture), `tclsh scripts/lead_sweep.tcl CORNER GAP START ...` (the lead sweep) and `make blocks CORNER=ss_cold` (every block bench in bench/blocks at one corner, outside sign-off). One bench at one corner runs with `signoff sim signoff/kordo.toml steady --corner tt`.
 
 ## 4 Files
