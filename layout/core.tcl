@@ -110,6 +110,45 @@ proc stack {x y {top m2}} {
     }
 }
 
+# Metal2 on every source and drain strip of a pair, with vias up to
+# the metal3 strap row of each strip: source strips to one row, drain
+# strips to the row given for their device
+proc strap_strips {centre fingers length top source drains} {
+    foreach x [list -$centre $centre] drain $drains {
+        for {set k 0} {$k <= $fingers} {incr k} {
+            set xs [strip $x $fingers $length $k]
+            via1_column $xs -$top $top
+            if {$k % 2 == 0} {
+                lassign $source y1 y2
+            } else {
+                lassign $drain y1 y2
+            }
+            via2_column $xs [expr {$y1 + 0.2}] [expr {$y2 - 0.2}]
+        }
+    }
+}
+
+# Gate bars of a pair over the generator's poly contacts at y = +-pad,
+# joined by a metal2 line on each outer side that runs up to line_top;
+# returns the x of the right-hand line
+proc gate_bars {centre half fingers length pad line_top} {
+    set edge [expr {$centre + $half + 0.9}]
+    foreach x [list -$centre $centre] side {-1 1} {
+        set first [gate $x $fingers $length 0]
+        set last  [gate $x $fingers $length [expr {$fingers - 1}]]
+        set line  [expr {$side * $edge}]
+        foreach y [list $pad -$pad] {
+            set bar1 [expr {min($first - 0.23, $line - 0.16)}]
+            set bar2 [expr {max($last + 0.23, $line + 0.16)}]
+            rect m1 $bar1 [expr {$y - 0.115}] $bar2 [expr {$y + 0.115}]
+        }
+        stack $line [expr {$pad + 0.075}]
+        stack $line [expr {-$pad - 0.075}]
+        rect m2 [expr {$line - 0.16}] [expr {-$pad - 0.265}] [expr {$line + 0.16}] $line_top
+    }
+    return $edge
+}
+
 proc track {x1 x2 y} {
     rect m3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 }
@@ -203,35 +242,11 @@ proc booster {} {
     set strap_pumpr [list [expr {-$top + 0.25}]   [expr {-$third - 0.5}]]
 
     # Sources and drains
-    foreach x [list -$centre $centre] drain [list $strap_pumpl $strap_pumpr] {
-        for {set k 0} {$k <= $fingers} {incr k} {
-            set xs [strip $x $fingers $length $k]
-            via1_column $xs -$top $top
-            if {$k % 2 == 0} {
-                lassign $strap_vdd y1 y2
-            } else {
-                lassign $drain y1 y2
-            }
-            via2_column $xs [expr {$y1 + 0.2}] [expr {$y2 - 0.2}]
-        }
-    }
+    strap_strips $centre $fingers $length $top $strap_vdd [list $strap_pumpl $strap_pumpr]
 
     # Gate bars over the generator's poly contacts, and the gate lines
     set pad  [expr {$top + 0.275}]
-    set edge [expr {$centre + $half + 0.9}]
-    foreach x [list -$centre $centre] side {-1 1} {
-        set first [gate $x $fingers $length 0]
-        set last  [gate $x $fingers $length [expr {$fingers - 1}]]
-        set line  [expr {$side * $edge}]
-        foreach y [list $pad -$pad] {
-            set bar1 [expr {min($first - 0.23, $line - 0.16)}]
-            set bar2 [expr {max($last + 0.23, $line + 0.16)}]
-            rect m1 $bar1 [expr {$y - 0.115}] $bar2 [expr {$y + 0.115}]
-        }
-        stack $line [expr {$pad + 0.075}]
-        stack $line [expr {-$pad - 0.075}]
-        rect m2 [expr {$line - 0.16}] [expr {-$pad - 0.265}] [expr {$line + 0.16}] [expr {$pad + 0.265}]
-    }
+    set edge [gate_bars $centre $half $fingers $length $pad [expr {$pad + 0.265}]]
     lassign $strap_pumpr y1 y2
     via2_column -$edge [expr {$y1 + 0.2}] [expr {$y2 - 0.2}]
     lassign $strap_pumpl y1 y2
@@ -511,37 +526,13 @@ proc transfer {} {
     set strap_out  [list [expr {-$top + 0.25}] -0.4]
 
     # Sources and drains
-    foreach x [list -$centre $centre] {
-        for {set k 0} {$k <= $main_fingers} {incr k} {
-            set xs [strip $x $main_fingers $length $k]
-            via1_column $xs -$top $top
-            if {$k % 2 == 0} {
-                lassign $strap_out y1 y2
-            } else {
-                lassign $strap_pump y1 y2
-            }
-            via2_column $xs [expr {$y1 + 0.2}] [expr {$y2 - 0.2}]
-        }
-    }
+    strap_strips $centre $main_fingers $length $top $strap_out [list $strap_pump $strap_pump]
 
     # Gate bars, joined by a metal2 line on each outer side that rises
     # to the gate track in the channel
     set pad   [expr {$top + 0.275}]
-    set edge  [expr {$centre + $half + 0.9}]
     set track [expr {$pad + 0.825}]
-    foreach x [list -$centre $centre] side {-1 1} {
-        set first [gate $x $main_fingers $length 0]
-        set last  [gate $x $main_fingers $length [expr {$main_fingers - 1}]]
-        set line  [expr {$side * $edge}]
-        foreach y [list $pad -$pad] {
-            set bar1 [expr {min($first - 0.23, $line - 0.16)}]
-            set bar2 [expr {max($last + 0.23, $line + 0.16)}]
-            rect m1 $bar1 [expr {$y - 0.115}] $bar2 [expr {$y + 0.115}]
-        }
-        stack $line [expr {$pad + 0.075}]
-        stack $line [expr {-$pad - 0.075}]
-        rect m2 [expr {$line - 0.16}] [expr {-$pad - 0.265}] [expr {$line + 0.16}] [expr {$track + 0.2}]
-    }
+    set edge  [gate_bars $centre $half $main_fingers $length $pad [expr {$track + 0.2}]]
 
     # Turn-off switches, drain on the odd strips, gate contacts facing
     # the channel
