@@ -1,0 +1,212 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------
+# bench.tcl  Model fit from transistor runs, and its agreement
+# ------------------------------------------------------------------
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here measure.tcl]
+source [file join $here run.tcl]
+
+proc fail {message} {
+    puts stderr "model bench: $message"
+    exit 1
+}
+
+# ------------------------------------------------------------------
+# Environment
+# ------------------------------------------------------------------
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![file readable $::env($name)]} { fail "cannot read $name ($::env($name))" }
+}
+if {![string is double -strict $::env(SIGNOFF_VDD)] || $::env(SIGNOFF_VDD) <= 0} {
+    fail "SIGNOFF_VDD is not a supply voltage: '$::env(SIGNOFF_VDD)'"
+}
+foreach tool {ngspice iverilog vvp} {
+    if {[auto_execok $tool] eq ""} { fail "$tool is not installed" }
+}
+set dir $::env(SIGNOFF_DIR)
+set vdd [expr {double($::env(SIGNOFF_VDD))}]
+puts "model bench at $::env(SIGNOFF_CORNER), VDD $vdd V, $::env(SIGNOFF_TEMP) C"
+
+# ------------------------------------------------------------------
+# Transistor runs
+# ------------------------------------------------------------------
+# The fit takes no load and 1 mA. The 0.5 mA run is only compared with
+# the model, so that the agreement is not made by construction.
+set points {
+    open     0
+    full     1e-3
+    compared 0.5e-3
+}
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc start {name load} {
+    global dir root
+    set folder [file join $dir $name]
+    file mkdir $folder
+    write_file [file join $folder .spiceinit] "set num_threads=1\n"
+    write_file [file join $folder point.sp] [join [list \
+        "kordo at $load A for the model fit" \
+        ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" \
+        ".include [file join $root circuit kordo_body.sp]" \
+        ".param iload=$load" \
+        ".include [file join $root model point.sp]" \
+        ".end" ""] \n]
+    set script "cd '$folder' && OMP_NUM_THREADS=1 exec ngspice -b point.sp > point.log 2>&1"
+    return [open "|[list sh -c $script]" r]
+}
+
+# Up to three ngspice runs of one thread each at once.
+set started [clock seconds]
+foreach {name load} $points {
+    set channel($name) [start $name $load]
+}
+set failed {}
+foreach {name load} $points {
+    set handle $channel($name)
+    read $handle
+    if {[catch {close $handle} message]} {
+        lappend failed $name
+    }
+}
+puts [format "ngspice_s = %d" [expr {[clock seconds] - $started}]]
+
+proc figures {name} {
+    global dir
+    set path [file join $dir $name point.log]
+    if {[catch {open $path r} handle]} { fail "cannot read $path" }
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error} $line]} { fail "$name run: $line" }
+    }
+    set result [dict create]
+    foreach key {vout iin_ma cout_pf vout_drift_mv} {
+        if {![regexp -line "^$key = (\\S+)\\s*\$" $text -> value]
+                || ![string is double -strict $value]} {
+            fail "$name run printed no number for $key (see $path)"
+        }
+        dict set result $key $value
+    }
+    return $result
+}
+
+foreach name $failed {
+    fail "the ngspice run $name failed (see [file join $dir $name point.log])"
+}
+foreach {name load} $points {
+    set figure($name) [figures $name]
+}
+
+# ------------------------------------------------------------------
+# Fit
+# ------------------------------------------------------------------
+proc wave {name} {
+    global dir
+    return [waveform::read [file join $dir $name point_wave.txt]]
+}
+
+set window_start 3e-6
+set window_end   4e-6
+set voc  [dict get $figure(open) vout]
+set rout [expr {($voc - [dict get $figure(full) vout]) / 1e-3}]
+set iq   [expr {[dict get $figure(open) iin_ma] * 1e-3}]
+set cout [expr {[dict get $figure(full) cout_pf] * 1e-12}]
+if {$rout <= 0} { fail "VOUT at 1 mA is not below VOUT at no load (R_out $rout ohm)" }
+
+foreach name {open full compared} {
+    set columns [wave $name]
+    set time [dict get $columns time]
+    set clk [waveform::column $columns v(clk)]
+    lassign [measure::bounce $time [waveform::column $columns v(vdd)] $clk $window_start] \
+        bounce($name) peak($name)
+    set ripple($name) [measure::ripple $time [waveform::column $columns v(vout)] \
+                           $window_start $window_end]
+}
+
+# The package path's own decay and ring: 2 nH and 0.5 ohm onto the
+# 100 pF of die decoupling.
+set inductance  2e-9
+set resistance  0.5
+set decoupling  100e-12
+set bounce_tau  [expr {2.0 * $inductance / $resistance}]
+set ring_period [expr {2.0 * acos(-1.0) * sqrt($inductance * $decoupling)}]
+
+set parameters [file join $dir model.param]
+write_file $parameters [join [list \
+    "# Kordo model parameters, corner $::env(SIGNOFF_CORNER), written by model/bench.tcl" \
+    [format "vdd_fit     = %.6g" $vdd] \
+    [format "voc         = %.9g" $voc] \
+    [format "rout        = %.9g" $rout] \
+    [format "cout        = %.6g" $cout] \
+    [format "fclk        = %.6g" 5e6] \
+    [format "iq          = %.6g" $iq] \
+    [format "bounce_0    = %.6g" $bounce(open)] \
+    [format "bounce_1ma  = %.6g" $bounce(full)] \
+    [format "bounce_tau  = %.6g" $bounce_tau] \
+    [format "ring_period = %.6g" $ring_period] \
+    [format "ripple_1ma  = %.6g" $ripple(full)] ""] \n]
+
+# ------------------------------------------------------------------
+# Model at 0.5 mA
+# ------------------------------------------------------------------
+set table [file join $dir model_0p5ma.txt]
+if {[catch {
+    model::run $parameters [file join $dir model] {{0 0.5e-3}} 12e-6 $table 10e-6
+} message]} {
+    fail "model run: $message"
+}
+set columns [waveform::read $table]
+set time [dict get $columns time]
+set clk [waveform::column $columns clk]
+set vout [waveform::column $columns vout]
+set early [measure::cycle_mean $time $vout $clk 10e-6 11e-6]
+set vout_model [measure::cycle_mean $time $vout $clk 11e-6 12e-6]
+if {abs($vout_model - $early) > 0.1e-3} {
+    fail [format "model VOUT drifted %.3f mV in its last microsecond" \
+              [expr {1e3 * abs($vout_model - $early)}]]
+}
+set iin_model [measure::cycle_mean $time [waveform::column $columns iin] $clk 11e-6 12e-6]
+lassign [measure::bounce $time [waveform::column $columns vdd_deviation] $clk 11e-6] \
+    bounce_model
+set ripple_model [measure::ripple $time $vout 11e-6 12e-6]
+
+set vout_transistors [dict get $figure(compared) vout]
+set error_pct [expr {100.0 * abs($vout_model - $vout_transistors) / $vout_transistors}]
+
+# ------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------
+set drift 0.0
+foreach name {open full compared} {
+    set drift [expr {max($drift, [dict get $figure($name) vout_drift_mv])}]
+}
+puts [format "vout_drift_mv = %.4f" $drift]
+puts [format "voc = %.5f" $voc]
+puts [format "vout_1ma = %.5f" [dict get $figure(full) vout]]
+puts [format "rout_ohm = %.2f" $rout]
+puts [format "iq_ma = %.4f" [expr {$iq * 1e3}]]
+puts [format "cout_pf = %.2f" [expr {$cout * 1e12}]]
+puts [format "bounce_0_mv = %.3f" [expr {$bounce(open) * 1e3}]]
+puts [format "bounce_1ma_mv = %.3f" [expr {$bounce(full) * 1e3}]]
+puts [format "ripple_1ma_mv = %.3f" [expr {$ripple(full) * 1e3}]]
+puts [format "bounce_0p5ma_transistors_mv = %.3f" [expr {$bounce(compared) * 1e3}]]
+puts [format "bounce_0p5ma_model_mv = %.3f" [expr {$bounce_model * 1e3}]]
+puts [format "ripple_0p5ma_transistors_mv = %.3f" [expr {$ripple(compared) * 1e3}]]
+puts [format "ripple_0p5ma_model_mv = %.3f" [expr {$ripple_model * 1e3}]]
+puts [format "iin_0p5ma_transistors_ma = %.4f" [dict get $figure(compared) iin_ma]]
+puts [format "iin_0p5ma_model_ma = %.4f" [expr {$iin_model * 1e3}]]
+puts [format "vout_transistors = %.5f" $vout_transistors]
+puts [format "vout_model = %.5f" $vout_model]
+puts [format "vout_error_pct = %.4f" $error_pct]

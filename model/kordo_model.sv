@@ -1,0 +1,256 @@
+// ------------------------------------------------------------------
+// kordo_model.sv  Real-number model of the Kordo doubler
+// ------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module kordo_model #(
+    parameter real STEP_NS = 0.25
+) (
+    input  logic CLK,
+    input  real  VDD,
+    input  real  I_LOAD,
+    output real  VOUT,
+    output real  I_IN,
+    output real  VDD_DEVIATION
+);
+
+    localparam real PI = 3.14159265358979323846;
+
+    // ------------------------------------------------------------------
+    // Parameters, read from the file named by +parameters=FILE
+    // ------------------------------------------------------------------
+    real vdd_fit;       // supply of the transistor runs (V)
+    real voc;           // open-circuit VOUT at vdd_fit (V)
+    real rout;          // output resistance (ohm)
+    real cout;          // output capacitance (F)
+    real fclk;          // clock frequency (Hz)
+    real iq;            // no-load supply current (A)
+    real bounce_0;      // die VDD bounce at no load (V)
+    real bounce_1ma;    // die VDD bounce at 1 mA (V)
+    real bounce_tau;    // decay of the bounce (s)
+    real ring_period;   // ring of the package path (s)
+    real ripple_1ma;    // VOUT ripple, peak to peak, at 1 mA (V)
+
+    localparam int COUNT = 11;
+    bit [COUNT-1:0] seen;
+    bit loaded  = 0;    // parameters read
+    bit running = 0;    // supply known, VOUT set
+
+    // ------------------------------------------------------------------
+    // State
+    // ------------------------------------------------------------------
+    real half_period;       // 1 / (2 fclk)
+    real window;            // time a half cycle's charge takes to deliver
+    real last_time;         // VOUT is integrated up to here (s)
+    real cycle_start;
+    real area;              // integral of VOUT over this half cycle (V s)
+    real pump_current;
+    real delivery_end;
+    real edge_time;
+    real edge_load;
+    real load;
+
+    // ------------------------------------------------------------------
+    // Parameter file
+    // ------------------------------------------------------------------
+    // Icarus compares strings wrongly in a case statement, so the names
+    // are matched one by one.
+    function automatic int slot(input string name);
+        for (int i = 0; i < COUNT; i++)
+            if (name == name_of(i)) return i;
+        return -1;
+    endfunction
+
+    task automatic store(input int index, input real value);
+        case (index)
+            0:  vdd_fit     = value;
+            1:  voc         = value;
+            2:  rout        = value;
+            3:  cout        = value;
+            4:  fclk        = value;
+            5:  iq          = value;
+            6:  bounce_0    = value;
+            7:  bounce_1ma  = value;
+            8:  bounce_tau  = value;
+            9:  ring_period = value;
+            10: ripple_1ma  = value;
+            default: $fatal(1, "kordo_model: no parameter slot %0d", index);
+        endcase
+    endtask
+
+    function automatic string name_of(input int index);
+        case (index)
+            0:  return "vdd_fit";
+            1:  return "voc";
+            2:  return "rout";
+            3:  return "cout";
+            4:  return "fclk";
+            5:  return "iq";
+            6:  return "bounce_0";
+            7:  return "bounce_1ma";
+            8:  return "bounce_tau";
+            9:  return "ring_period";
+            10: return "ripple_1ma";
+            default: return "?";
+        endcase
+    endfunction
+
+    task automatic read_parameters;
+        string path, line, word, name;
+        // verilator lint_off UNUSEDSIGNAL
+        string rest;
+        // verilator lint_on UNUSEDSIGNAL
+        real value;
+        int handle, fields, index, number;
+
+        if (!$value$plusargs("parameters=%s", path))
+            $fatal(1, "kordo_model: no +parameters=FILE given");
+        handle = $fopen(path, "r");
+        if (handle == 0)
+            $fatal(1, "kordo_model: cannot open parameter file %s", path);
+
+        number = 0;
+        seen = '0;
+        while ($fgets(line, handle) != 0) begin
+            number++;
+            if ($sscanf(line, "%s", word) != 1 || word.substr(0, 0) == "#")
+                continue;
+
+            // A third field means trailing text after the number.
+            fields = $sscanf(line, "%s = %f %s", name, value, rest);
+            if (fields != 2)
+                $fatal(1, "kordo_model: %s line %0d is not 'name = number': %s",
+                       path, number, line);
+            index = slot(name);
+            if (index < 0)
+                $fatal(1, "kordo_model: %s line %0d: unknown parameter %s",
+                       path, number, name);
+            if (seen[index])
+                $fatal(1, "kordo_model: %s line %0d: %s given twice",
+                       path, number, name);
+            seen[index] = 1'b1;
+            store(index, value);
+        end
+        $fclose(handle);
+
+        for (int i = 0; i < COUNT; i++)
+            if (!seen[i])
+                $fatal(1, "kordo_model: %s has no value for %s", path, name_of(i));
+
+        if (rout <= 0.0 || cout <= 0.0 || fclk <= 0.0 || bounce_tau <= 0.0
+                || ring_period <= 0.0 || vdd_fit <= 0.0 || voc <= 0.0)
+            $fatal(1, "kordo_model: %s: vdd_fit, voc, rout, cout, fclk, bounce_tau and ring_period must be positive", path);
+        if (iq < 0.0 || ripple_1ma < 0.0 || bounce_0 < 0.0 || bounce_1ma < 0.0)
+            $fatal(1, "kordo_model: %s: iq, ripple and bounce must not be negative", path);
+
+        // Charge is delivered at a constant rate over a window at the start
+        // of each half cycle, sized so that the ripple at 1 mA is ripple_1ma.
+        half_period = 1.0 / (2.0 * fclk);
+        window = half_period - cout * ripple_1ma / 1e-3;
+        if (window <= 0.0)
+            $fatal(1, "kordo_model: %s: a ripple of %g V at 1 mA needs more than half a clock period of %g F to discharge",
+                   path, ripple_1ma, cout);
+    endtask
+
+    // ------------------------------------------------------------------
+    // Equations
+    // ------------------------------------------------------------------
+    function automatic real open_circuit(input real supply);
+        return voc + 2.0 * (supply - vdd_fit);
+    endfunction
+
+    function automatic real bounce(input real current);
+        return bounce_0 + (bounce_1ma - bounce_0) * current / 1e-3;
+    endfunction
+
+    // Integrates C_out dVOUT/dt = i_pump - I_load up to now, exactly for
+    // the piecewise constant pump current, with the half cycle's area.
+    task automatic advance(input real now);
+        real t, stop, current, next;
+        t = last_time;
+        while (t < now) begin
+            if (t < delivery_end) begin
+                stop = (now < delivery_end) ? now : delivery_end;
+                current = pump_current;
+            end else begin
+                stop = now;
+                current = 0.0;
+            end
+            next = VOUT + (current - load) * (stop - t) / cout;
+            area = area + 0.5 * (VOUT + next) * (stop - t);
+            VOUT = next;
+            t = stop;
+        end
+        last_time = now;
+    endtask
+
+    task automatic drive_outputs(input real now);
+        real since;
+        I_IN = iq + ((now < delivery_end) ? 2.0 * pump_current : 0.0);
+        if (edge_time < 0.0) begin
+            VDD_DEVIATION = 0.0;
+        end else begin
+            since = now - edge_time;
+            VDD_DEVIATION = -bounce(edge_load) * $exp(-since / bounce_tau)
+                            * $cos(2.0 * PI * since / ring_period);
+        end
+    endtask
+
+    // At each clock edge the charge for the coming half cycle is that of
+    // (V_oc - mean VOUT) / R_out over a half period, taking the mean over
+    // the half cycle just ended. At steady state the delivered charge
+    // equals I_load over a half period, so the mean is V_oc - R_out I_load.
+    task automatic clock_edge(input real now);
+        real mean, charge;
+        advance(now);
+        mean = (now > cycle_start) ? area / (now - cycle_start) : VOUT;
+        charge = half_period * (open_circuit(VDD) - mean) / rout;
+        pump_current = charge / window;
+        delivery_end = now + window;
+        area = 0.0;
+        cycle_start = now;
+        edge_time = now;
+        edge_load = load;
+        drive_outputs(now);
+    endtask
+
+    // ------------------------------------------------------------------
+    // Processes
+    // ------------------------------------------------------------------
+    initial begin
+        VOUT          = 0.0;
+        I_IN          = 0.0;
+        VDD_DEVIATION = 0.0;
+        area          = 0.0;
+        pump_current  = 0.0;
+        delivery_end  = 0.0;
+        edge_time     = -1.0;
+        edge_load     = 0.0;
+        read_parameters();
+        loaded = 1;
+
+        // start pumped, at the open-circuit voltage of the supply given
+        wait (VDD > 0.0);
+        VOUT = open_circuit(VDD);
+        load = I_LOAD;
+        last_time = $realtime * 1e-9;
+        cycle_start = last_time;
+        running = 1;
+    end
+
+    always @(posedge CLK or negedge CLK)
+        if (running) clock_edge($realtime * 1e-9);
+
+    always @(I_LOAD)
+        if (running) begin
+            advance($realtime * 1e-9);
+            load = I_LOAD;
+        end
+
+    always #(STEP_NS)
+        if (running) begin
+            advance($realtime * 1e-9);
+            drive_outputs($realtime * 1e-9);
+        end
+
+endmodule

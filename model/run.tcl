@@ -1,0 +1,42 @@
+# ------------------------------------------------------------------
+# run.tcl  Compile and run the model testbench in Icarus
+# ------------------------------------------------------------------
+namespace eval model {
+    variable sources [list \
+        [file join [file dirname [file normalize [info script]]] kordo_model.sv] \
+        [file join [file dirname [file normalize [info script]]] kordo_model_tb.sv]]
+}
+
+# Runs the model with a parameter file and a load schedule (a list of
+# {seconds amperes}) until a stop time, writing a table of samples from
+# a start time at a fixed interval. Work files go in a folder. Any
+# message from the compiler, a non-zero exit or a fatal message is an
+# error.
+proc model::run {parameters folder schedule stop table from {every 0.25e-9} {step 0.25}} {
+    variable sources
+    file mkdir $folder
+    set image [file join $folder kordo_model_$step.vvp]
+    set command [list iverilog -g2012 -Wall -P kordo_model_tb.STEP_NS=$step \
+                     -s kordo_model_tb -o $image {*}$sources]
+    if {[catch {exec {*}$command 2>@1} output] || [string trim $output] ne ""} {
+        error "iverilog: $output"
+    }
+
+    set path [file join $folder schedule.txt]
+    set handle [open $path w]
+    foreach entry $schedule {
+        lassign $entry at load
+        puts $handle [format "%.12g %.12g" $at $load]
+    }
+    close $handle
+
+    set command [list vvp -n $image +parameters=$parameters +schedule=$path \
+                     +stop=$stop +table=$table +from=$from +every=$every]
+    if {[catch {exec {*}$command 2>@1} output]} {
+        error "vvp: $output"
+    }
+    if {[regexp -nocase {fatal|error} $output]} {
+        error "vvp: $output"
+    }
+    return $output
+}

@@ -1,0 +1,334 @@
+# ------------------------------------------------------------------
+# model.test  Known answers for the real-number model and its measures
+# ------------------------------------------------------------------
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root    [file normalize [file join [file dirname [info script]] ..]]
+set cases   [file join $root tests cases]
+set scratch [file join $root build tests model]
+file delete -force $scratch
+file mkdir $scratch
+
+source [file join $root model measure.tcl]
+source [file join $root model run.tcl]
+source [file join $cases model_waves.tcl]
+
+# ------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Parameter file from the known-answer one with lines replaced, added
+# (a name not in it) or dropped (an empty value).
+proc parameters {name changes} {
+    global cases scratch
+    set handle [open [file join $cases model_known.param]]
+    set lines [split [string trimright [read $handle]] \n]
+    close $handle
+    set result {}
+    foreach line $lines {
+        set key [lindex [split $line " ="] 0]
+        if {[dict exists $changes $key]} {
+            set value [dict get $changes $key]
+            if {$value ne ""} { lappend result "$key = $value" }
+            dict unset changes $key
+        } else {
+            lappend result $line
+        }
+    }
+    dict for {key value} $changes { lappend result "$key = $value" }
+    set path [file join $scratch $name.param]
+    set handle [open $path w]
+    puts $handle [join $result \n]
+    close $handle
+    return $path
+}
+
+# Runs the model at a constant load for 6 us and returns the table's
+# columns over the last 2 us.
+proc model_at {parameters load} {
+    global scratch
+    set table [file join $scratch [file rootname [file tail $parameters]]_$load.txt]
+    model::run $parameters [file join $scratch build] [list [list 0 $load]] 6e-6 $table 4e-6
+    return [waveform::read $table]
+}
+
+proc model_mean {columns name} {
+    measure::cycle_mean [dict get $columns time] [dict get $columns $name] \
+        [dict get $columns clk] 4e-6 6e-6
+}
+
+# Runs a script in its own tclsh, since a failed measure exits.
+proc child {script} {
+    global root scratch
+    set path [file join $scratch child.tcl]
+    set handle [open $path w]
+    puts $handle "source [file join $root model measure.tcl]"
+    puts $handle "source [file join $root model run.tcl]"
+    puts $handle $script
+    close $handle
+    set status [catch {exec [info nameofexecutable] $path 2>@1} output]
+    return [list $status $output]
+}
+
+set known [file join $cases model_known.param]
+
+# ------------------------------------------------------------------
+# Model arithmetic
+# ------------------------------------------------------------------
+test mean-known {4 V, 400 ohm and 1 mA give a cycle mean of 3.6 V} -body {
+    near [model_mean [model_at $known 1e-3] vout] 3.6 0.1e-3
+} -result 1
+
+test mean-second-point {4 V, 400 ohm and 0.25 mA give 3.9 V} -body {
+    near [model_mean [model_at $known 0.25e-3] vout] 3.9 0.1e-3
+} -result 1
+
+test mean-no-load {no load holds VOUT at V_oc} -body {
+    near [model_mean [model_at $known 0] vout] 4.0 0.1e-3
+} -result 1
+
+test input-current {I_in is twice the load plus I_q} -body {
+    near [model_mean [model_at $known 1e-3] iin] 2.3e-3 0.01e-3
+} -result 1
+
+test ripple-known {the ripple at 1 mA is the fitted 100 mV, and half at 0.5 mA} -body {
+    set full [model_at $known 1e-3]
+    set half [model_at $known 0.5e-3]
+    list [near [measure::ripple [dict get $full time] [dict get $full vout] 4e-6 6e-6] 0.100 2e-3] \
+        [near [measure::ripple [dict get $half time] [dict get $half vout] 4e-6 6e-6] 0.050 1e-3]
+} -result {1 1}
+
+test bounce-load {the bounce follows the load between its two fitted points} -body {
+    set result {}
+    foreach load {0 0.5e-3 1e-3} expected {0.010 0.015 0.020} {
+        set columns [model_at $known $load]
+        lassign [measure::bounce [dict get $columns time] [dict get $columns vdd_deviation] \
+                     [dict get $columns clk] 4e-6] bounce
+        lappend result [near $bounce $expected [expr {0.01 * $expected}]]
+    }
+    set result
+} -result {1 1 1}
+
+test ripple-too-large {a ripple that no window can give stops the run} -body {
+    catch {model_at [parameters wide {ripple_1ma 0.25}] 1e-3} message
+    regexp {half a clock period} $message
+} -result 1
+
+# ------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------
+proc refused {path pattern} {
+    set status [catch {model_at $path 1e-3} message]
+    list $status [regexp $pattern $message]
+}
+
+test file-missing {a missing parameter file stops the run} -body {
+    refused [file join $scratch absent.param] {cannot open parameter file}
+} -result {1 1}
+
+test name-missing {a missing name stops the run} -body {
+    refused [parameters missing {ripple_1ma ""}] {no value for ripple_1ma}
+} -result {1 1}
+
+test value-garbled {a garbled value stops the run} -body {
+    refused [parameters garbled {rout 4o0}] {is not 'name = number'}
+} -result {1 1}
+
+test value-not-number {a word for a value stops the run} -body {
+    refused [parameters word {cout large}] {is not 'name = number'}
+} -result {1 1}
+
+test no-equals {a line without '=' stops the run} -body {
+    set path [parameters noequals {}]
+    set handle [open $path a]
+    puts $handle "iq 0.3e-3"
+    close $handle
+    refused $path {is not 'name = number'}
+} -result {1 1}
+
+test name-unknown {an unknown name stops the run} -body {
+    refused [parameters unknown {rdrop 5}] {unknown parameter rdrop}
+} -result {1 1}
+
+test name-twice {a name given twice stops the run} -body {
+    set path [parameters twice {}]
+    set handle [open $path a]
+    puts $handle "voc = 4.5"
+    close $handle
+    refused $path {voc given twice}
+} -result {1 1}
+
+test value-negative {a negative output resistance stops the run} -body {
+    refused [parameters negative {rout -400}] {must be positive}
+} -result {1 1}
+
+# ------------------------------------------------------------------
+# Cycle mean
+# ------------------------------------------------------------------
+test cycle-mean-sine {a sine at the clock frequency averages to its offset} -body {
+    set path [file join $scratch sine.txt]
+    wave_table $path 1.2e-6 {3.0 + 0.2 * sin(2 * acos(-1) * 5e6 * $t + 0.4)}
+    set columns [waveform::read $path]
+    near [measure::cycle_mean [dict get $columns time] [dict get $columns v(sig)] \
+              [dict get $columns v(clk)] 0.2e-6 1.2e-6] 3.0 1e-5
+} -result 1
+
+# Within the window 0.15 us to 1.1 us the whole cycles run from 0.3 us
+# to 0.9 us, so the step at 0.2 us is outside and the mean is 2 V.
+test cycle-mean-whole {only whole cycles count} -body {
+    set path [file join $scratch partial.txt]
+    wave_table $path 1.2e-6 {$t < 0.2e-6 ? 5.0 : 2.0}
+    set columns [waveform::read $path]
+    near [measure::cycle_mean [dict get $columns time] [dict get $columns v(sig)] \
+              [dict get $columns v(clk)] 0.15e-6 1.1e-6] 2.0 1e-6
+} -result 1
+
+test cycle-mean-ramp {a ramp averages to its value mid-window} -body {
+    set path [file join $scratch ramp.txt]
+    wave_table $path 1.2e-6 {1.0 + 1e6 * $t}
+    set columns [waveform::read $path]
+    set cycles [measure::cycle_means [dict get $columns time] [dict get $columns v(sig)] \
+                    [dict get $columns v(clk)] 0.2e-6 1.0e-6]
+    lassign $cycles begin end mean
+    list [expr {[llength $cycles] / 3}] [near $mean [expr {1.0 + 1e6 * ($begin + $end) / 2}] 1e-6]
+} -result {3 1}
+
+test cycle-mean-none {no whole cycle fails} -body {
+    set path [file join $scratch partial.txt]
+    child "set columns \[waveform::read $path\]
+        measure::cycle_mean \[dict get \$columns time\] \[dict get \$columns v(sig)\] \
+            \[dict get \$columns v(clk)\] 0.35e-6 0.45e-6"
+} -match glob -result {1 *no whole clock cycle*}
+
+# ------------------------------------------------------------------
+# Bounce pick
+# ------------------------------------------------------------------
+proc bounce_of {name expression} {
+    global scratch
+    set path [file join $scratch $name.txt]
+    wave_table $path 1.3e-6 "2.5 + $expression"
+    set columns [waveform::read $path]
+    measure::bounce [dict get $columns time] [dict get $columns v(sig)] \
+        [dict get $columns v(clk)] 0.3e-6
+}
+
+# A bump of area h x 1 ns moves its cycle's mean by h x 0.5 %.
+test bounce-known {a 20 mV bump 3 ns after an edge reads 20 mV less its mean} -body {
+    lassign [bounce_of one {[bump $t 4 3e-9 0.020]}] bounce when
+    list [near $bounce [expr {0.020 * 0.995}] 0.2e-3] [near $when 3e-9 0.2e-9]
+} -result {1 1}
+
+test bounce-dip {a dip counts as much as a bump} -body {
+    lassign [bounce_of dip {-[bump $t 4 3e-9 0.020]}] bounce
+    near $bounce [expr {0.020 * 0.995}] 0.2e-3
+} -result 1
+
+test bounce-larger-first {the larger of two bumps wins when it comes first} -body {
+    lassign [bounce_of first {[bump $t 4 3e-9 0.030] + [bump $t 7 3e-9 0.010]}] bounce
+    near $bounce [expr {0.030 * 0.995}] 0.3e-3
+} -result 1
+
+test bounce-larger-last {the larger of two bumps wins when it comes last} -body {
+    lassign [bounce_of last {[bump $t 4 3e-9 0.010] + [bump $t 7 3e-9 0.030]}] bounce
+    near $bounce [expr {0.030 * 0.995}] 0.3e-3
+} -result 1
+
+test bounce-window {a bump 20 ns after its edge is outside the window} -body {
+    lassign [bounce_of late {[bump $t 4 3e-9 0.010] + [bump $t 6 20e-9 0.040]}] bounce
+    near $bounce 0.010 0.5e-3
+} -result 1
+
+test bounce-falling-edge {a bump after a falling edge counts} -body {
+    lassign [bounce_of falling {[bump $t 5 2e-9 0.025]}] bounce when
+    list [near $bounce [expr {0.025 * 0.995}] 0.3e-3] [near $when 2e-9 0.2e-9]
+} -result {1 1}
+
+# ------------------------------------------------------------------
+# Spectrum
+# ------------------------------------------------------------------
+proc tone {count cycles amplitude {offset 0.0}} {
+    set samples {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend samples [expr {$offset + $amplitude * sin(2 * acos(-1) * $cycles * $i / $count + 0.3)}]
+    }
+    return $samples
+}
+
+test spectrum-sine {a 100 mV sine on bin 64 reads -23.01 dBV} -body {
+    set amplitudes [measure::spectrum [tone 1024 64 0.1]]
+    list [near [measure::dbv [lindex $amplitudes 64]] -23.0103 0.01] \
+        [expr {[lindex $amplitudes 63] < 1e-9 && [lindex $amplitudes 65] < 1e-9}]
+} -result {1 1}
+
+test spectrum-two-tones {two tones keep their own amplitudes} -body {
+    set samples {}
+    foreach a [tone 1024 32 0.2 3.0] b [tone 1024 96 0.05] {
+        lappend samples [expr {$a + $b}]
+    }
+    set amplitudes [measure::spectrum $samples]
+    list [near [lindex $amplitudes 0] 3.0 1e-9] \
+        [near [lindex $amplitudes 32] [expr {0.2 / sqrt(2)}] 1e-9] \
+        [near [lindex $amplitudes 96] [expr {0.05 / sqrt(2)}] 1e-9]
+} -result {1 1 1}
+
+test spectrum-length {a record that is not 2^n samples fails} -body {
+    child {measure::spectrum [lrepeat 1000 1.0]}
+} -match glob -result {1 *2^n samples*}
+
+test resample-ramp {resampling a ramp gives its values} -body {
+    set samples [measure::resample {0 1 2 3} {0 10 20 30} 0.5 0.75 3]
+    list [near [lindex $samples 0] 5.0 1e-9] [near [lindex $samples 2] 20.0 1e-9]
+} -result {1 1}
+
+# ------------------------------------------------------------------
+# Load steps
+# ------------------------------------------------------------------
+# A first-order fall from 4.0 V to 3.8 V with a 1 us time constant
+# crosses a 2 mV band after 1 us x ln(100) = 4.6 us, so the last cycle
+# outside it ends at 4.7 us after the step at 0.1 us.
+test step-droop {a falling step reads its droop and settling} -body {
+    set path [file join $scratch stepdown.txt]
+    wave_table $path 8e-6 {$t < 0.1e-6 ? 4.0 : 3.8 + 0.2 * exp(-($t - 0.1e-6) / 1e-6)}
+    set columns [waveform::read $path]
+    lassign [measure::step [dict get $columns time] [dict get $columns v(sig)] \
+                 [dict get $columns v(clk)] 0.1e-6 4.0 7.5e-6 3.8 2e-3] excursion settling
+    list [near $excursion 0.2 1e-3] [near $settling 4.7e-6 0.21e-6]
+} -result {1 1}
+
+test step-recovery {a rising step reads its rise and settling} -body {
+    set path [file join $scratch stepup.txt]
+    wave_table $path 8e-6 {$t < 0.1e-6 ? 3.8 : 4.0 - 0.2 * exp(-($t - 0.1e-6) / 0.5e-6)}
+    set columns [waveform::read $path]
+    lassign [measure::step [dict get $columns time] [dict get $columns v(sig)] \
+                 [dict get $columns v(clk)] 0.1e-6 3.8 7.5e-6 4.0 2e-3] excursion settling
+    list [near $excursion 0.2 1e-3] [near $settling 2.5e-6 0.21e-6]
+} -result {1 1}
+
+# ------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------
+test table-missing {a missing table fails} -body {
+    child "waveform::read [file join $scratch absent.txt]"
+} -match glob -result {1 *cannot read*}
+
+test table-garbled {a garbled table fails} -body {
+    set path [file join $scratch garbled.txt]
+    set handle [open $path w]
+    puts $handle "time v(clk) v(sig)\n0 0 1\n1e-9 0 x"
+    close $handle
+    child "waveform::read $path"
+} -match glob -result {1 *not a number*}
+
+test bench-environment {the model bench fails outside signoff} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] { unset ::env($name) }
+    set status [catch {exec [info nameofexecutable] [file join $root model bench.tcl] 2>@1} output]
+    array set ::env $saved
+    list $status [regexp {is not set} $output]
+} -result {1 1}
+
+cleanupTests
