@@ -68,3 +68,40 @@ blocks: tools
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------
+# Real-number model
+# ------------------------------------------------------------------
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_PARAMS  := $(MODEL_CORNERS:%=build/model/%.param)
+
+.PHONY: model loadstep spectrum model-tools
+
+model-tools: tools
+	@command -v iverilog > /dev/null || { apt-get update -qq && apt-get install -y -qq iverilog; }
+	@command -v gnuplot > /dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
+
+# The model bench at every corner, one after another. Each corner's
+# parameters and log stay in build/model for the records below. The
+# testbench's delays are options read at run time, which Verilator's
+# lint can only take as possibly zero.
+model: model-tools layout
+	@command -v verilator > /dev/null || { echo "error: verilator is not installed" >&2; exit 1; }
+	verilator --lint-only -Wall -Wno-ZERODLY --timing --top-module kordo_model_tb \
+	    model/kordo_model_tb.sv model/kordo_model.sv
+	@rm -f $(MODEL_PARAMS)
+	@status=0; \
+	for corner in $(MODEL_CORNERS); do \
+	    SIGNOFF=$(SIGNOFF) tclsh model/corner.tcl $$corner || status=1; \
+	done; \
+	exit $$status
+
+build/model/%.param: | model-tools layout
+	SIGNOFF=$(SIGNOFF) tclsh model/corner.tcl $*
+
+# Records too long for CI, from the model at each corner's parameters
+loadstep: model-tools $(MODEL_PARAMS)
+	tclsh model/loadstep.tcl $(MODEL_CORNERS)
+
+spectrum: model-tools $(MODEL_PARAMS)
+	tclsh model/spectrum.tcl $(MODEL_CORNERS)

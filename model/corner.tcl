@@ -18,7 +18,7 @@ set out [file join build model]
 file mkdir $out
 set parameters [file join $out $corner.param]
 set log [file join $out $corner.log]
-file delete -force $parameters
+file delete -force $parameters [file join $out ${corner}_transistors.txt]
 
 set started [clock seconds]
 set status [catch {exec $signoff sim signoff/kordo.toml model --corner $corner 2>@1} output]
@@ -47,4 +47,10 @@ if {![file exists $source]} {
     exit 1
 }
 file copy -force $source $parameters
+
+# transistor VOUT at 0.5 mA, for the spectrum record
+set wave [file join [lindex $runs 0] compared point_wave.txt]
+if {[file exists $wave]} {
+    file copy -force $wave [file join $out ${corner}_transistors.txt]
+}
 exit [expr {$status != 0}]

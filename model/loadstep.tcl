@@ -1,0 +1,136 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------
+# loadstep.tcl  Millisecond load steps of the model at each corner
+# ------------------------------------------------------------------
+# Usage: tclsh model/loadstep.tcl CORNER ...
+# Reads build/model/CORNER.param from the model bench at that corner,
+# writes build/model/loadstep.md and the plot doc/plots/load_step.png.
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here measure.tcl]
+source [file join $here run.tcl]
+cd $root
+
+if {[llength $argv] == 0} {
+    puts stderr "usage: tclsh model/loadstep.tcl CORNER ..."
+    exit 2
+}
+set out [file join build model]
+
+# ------------------------------------------------------------------
+# Schedule
+# ------------------------------------------------------------------
+# load in A from each time in s, to the stop time
+set schedule {
+    {0      0}
+    {0.2e-3 0.5e-3}
+    {0.6e-3 1e-3}
+    {1.0e-3 0}
+}
+set stop    1.4e-3
+set every   5e-9
+set settle  20e-6
+set band    1e-3
+
+proc parameter {path name} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value]} {
+        waveform::fail "$path has no $name"
+    }
+    return $value
+}
+
+# ------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------
+set commit [exec git rev-parse --short HEAD]
+set rows {}
+set status 0
+foreach corner $argv {
+    set parameters [file join $out $corner.param]
+    if {![file exists $parameters]} {
+        waveform::fail "no $parameters; run the model bench at $corner first (make model)"
+    }
+    set table [file join $out load_step_$corner.txt]
+    if {[catch {
+        model::run $parameters [file join $out build] $schedule $stop $table 0 $every 1.0
+    } message]} {
+        puts stderr "loadstep: $corner: $message"
+        lappend rows [list $corner failed $message]
+        set status 1
+        continue
+    }
+    set columns [waveform::read $table]
+    set time [dict get $columns time]
+    set vout [dict get $columns vout]
+    set clk [dict get $columns clk]
+    set voc [parameter $parameters voc]
+    set rout [parameter $parameters rout]
+
+    # thinned copy for the plot: time in ms, VOUT, load in mA
+    set handle [open [file join $out load_step_$corner.dat] w]
+    set index 0
+    foreach t $time v $vout load [dict get $columns iload] {
+        if {$index % 10 == 0} {
+            puts $handle [format "%.6f %.6f %.4f" [expr {$t * 1e3}] $v [expr {$load * 1e3}]]
+        }
+        incr index
+    }
+    close $handle
+
+    set starts {}
+    foreach entry [lrange $schedule 1 end] { lappend starts [lindex $entry 0] }
+    set ends [concat [lrange $starts 1 end] $stop]
+    set previous [lindex $schedule 0 1]
+    foreach at $starts end $ends entry [lrange $schedule 1 end] {
+        set load [lindex $entry 1]
+        set before [measure::cycle_mean $time $vout $clk [expr {$at - $settle}] $at]
+        set final [measure::cycle_mean $time $vout $clk [expr {$end - $settle}] $end]
+        set expected [expr {$voc - $rout * $load}]
+        lassign [measure::step $time $vout $clk $at $before [expr {$end - $at}] $final $band] \
+            excursion settling
+        lappend rows [list $corner \
+            [format "%.1f to %.1f" [expr {$previous * 1e3}] [expr {$load * 1e3}]] \
+            [format "%.4f" $before] [format "%.4f" $final] [format "%.4f" $expected] \
+            [format "%.1f" [expr {$excursion * 1e3}]] [format "%.2f" [expr {$settling * 1e6}]]]
+        set previous $load
+    }
+}
+
+# ------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------
+set record [file join $out loadstep.md]
+set handle [open $record w]
+puts $handle "Load steps of the model, `make loadstep`, commit $commit."
+puts $handle ""
+puts $handle "| Corner | Step (mA) | VOUT before (V) | VOUT after (V) | V_oc - R_out I (V) | Excursion (mV) | Settling to 1 mV (us) |"
+puts $handle "|--------|-----------|----------------:|---------------:|-------------------:|---------------:|----------------------:|"
+foreach row $rows {
+    if {[lindex $row 1] eq "failed"} {
+        puts $handle "| [lindex $row 0] | failed: [lindex $row 2] | | | | | |"
+    } else {
+        puts $handle "| [join $row { | }] |"
+    }
+}
+close $handle
+set handle [open $record]
+puts [read $handle]
+close $handle
+
+# ------------------------------------------------------------------
+# Plot
+# ------------------------------------------------------------------
+set files {}
+foreach corner $argv {
+    set data [file join $out load_step_$corner.dat]
+    if {[file exists $data]} { lappend files $corner $data }
+}
+if {[llength $files] > 0} {
+    exec gnuplot -e "files='$files'" \
+        -e "note='generated by model/loadstep.tcl (make loadstep) from model runs, commit $commit'" \
+        -e "output='doc/plots/load_step.png'" [file join $here load_step.gp]
+}
+exit $status
