@@ -17,6 +17,7 @@ plot for [i=1:words(files):2] word(files, i+1) using 1:2 with lines title word(f
 # the step from 0.5 mA to 1 mA, widened
 set ylabel "VOUT, 0.6 ms step (V)"
 set xrange [0.5995:0.6030]
+set format x "%.4f"
 plot for [i=1:words(files):2] word(files, i+1) using 1:2 with lines title word(files, i) noenhanced
 
 set autoscale x
