@@ -17,6 +17,7 @@ all: typical
 # The simulator, the kit and the sign-off command come with the machine.
 tools:
 	@command -v tclsh > /dev/null || { apt-get update -qq && apt-get install -y -qq tcl; }
+	@command -v iverilog > /dev/null || { apt-get update -qq && apt-get install -y -qq iverilog; }
 	@command -v ngspice > /dev/null || { echo "error: ngspice is not installed" >&2; exit 1; }
 	@command -v $(SIGNOFF) > /dev/null || { echo "error: $(SIGNOFF) is not installed" >&2; exit 1; }
 	@test -d "$$PDK_ROOT/sky130A" || { echo "error: PDK_ROOT does not hold sky130A" >&2; exit 1; }
