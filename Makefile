@@ -68,3 +68,22 @@ blocks: tools
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------
+# Datasheet curves
+# ------------------------------------------------------------------
+# The load sweep is 30 steady runs, about an hour on one core, so it
+# stays out of check. curves-plot redraws from the runs in build/curves.
+CURVES := build/curves
+
+.PHONY: curves curves-plot
+
+curves: tools layout
+	tclsh scripts/curves_sweep.tcl $(CURVES)
+	tclsh scripts/curves_waves.tcl $(CURVES)
+	$(MAKE) curves-plot
+
+curves-plot:
+	@command -v gnuplot > /dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
+	@mkdir -p doc/plots
+	gnuplot -e "dir='$(CURVES)'; out='doc/plots'" scripts/curves.gp
