@@ -32,7 +32,8 @@ proc read_figures {log names} {
     set found [dict create]
     set channel [open $log]
     while {[gets $channel line] >= 0} {
-        if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)} $line -> name value]} {
+        if {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)} $line -> name value]
+                && [string is double -strict $value]} {
             if {$name in $names} {
                 dict set found $name $value
             }
@@ -45,6 +46,11 @@ proc read_figures {log names} {
         }
     }
     return $found
+}
+
+# The tests source this file for read_figures alone.
+if {[info exists ::curves_sweep_library]} {
+    return
 }
 
 # ------------------------------------------------------------------
