@@ -68,3 +68,19 @@ blocks: tools
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------
+# Records outside CI
+# ------------------------------------------------------------------
+# Long runs whose results are written into doc/notes by hand. Each
+# target leaves its table under build/records.
+.PHONY: crossings fairness substrate
+
+crossings: tools layout
+	tclsh scripts/crossings.tcl
+
+fairness: tools
+	tclsh scripts/fairness.tcl
+
+substrate: tools
+	tclsh scripts/substrate.tcl
