@@ -2,18 +2,26 @@
 # ------------------------------------------------------------------
 # fairness.tcl  Conventional doubler bounce over plate ramp and lead
 # ------------------------------------------------------------------
-# Usage: tclsh scripts/fairness.tcl [RAMP,LEAD ...]
+# Usage: tclsh scripts/fairness.tcl [--reuse] [RAMP,LEAD ...]
 # Each point runs bench/records/fairness.sp at tt, 2.5 V, 0.5 mA, with
 # a copy of the plate driver under build/records/fairness. RAMP scales
 # the pull-up delay line (resistor length), LEAD is none, up or down
 # followed by a resistor length in um: up delays the pull-up turn-on
-# (falling plate further ahead), down the pull-down turn-on.
+# (falling plate further ahead), down the pull-down turn-on. --reuse
+# keeps a point whose folder already holds a finished run made from
+# the same plate driver copy.
 
 source [file join [file dirname [info script]] records.tcl]
 
 set root $records::root
 set out [file join $root build records fairness]
-set points {1,none 0.5,none 2,none 1,up12 1,down12 0.5,up12 0.5,down12 2,up12 2,down12}
+set points {1,none 0.5,none 2,none 1,up12 1,down12 0.5,up12 0.5,down12 2,up12 2,down12
+            1,down24 2,down24 1,up24}
+set reuse 0
+if {[lindex $argv 0] eq "--reuse"} {
+    set reuse 1
+    set argv [lrange $argv 1 end]
+}
 if {[llength $argv] > 0} { set points $argv }
 
 # ------------------------------------------------------------------
@@ -75,13 +83,21 @@ foreach point $points {
     lassign [split $point ,] ramp lead
     if {$lead eq ""} { records::fail "bad point '$point', expected RAMP,LEAD" }
     set dir [file join $out "ramp${ramp}_$lead"]
-    file delete -force $dir
     set driver [file join $dir plate_driver.sp]
-    variant $ramp $lead $driver
-
-    set log [records::run $dir tt [linsert $cells 1 $driver] $deck {vdd 2.5 iload 0.5m}]
-    set bench [records::figures $log]
     set supply [file join $dir bounce_supply.txt]
+    set fresh [file join $out fresh.sp]
+    variant $ramp $lead $fresh
+    if {$reuse && [file exists $supply] && [file exists $driver]
+        && [records::read_file $fresh] eq [records::read_file $driver]} {
+        set log [records::read_file [file join $dir run.log]]
+    } else {
+        file delete -force $dir
+        file mkdir $dir
+        file rename $fresh $driver
+        set log [records::run $dir tt [linsert $cells 1 $driver] $deck {vdd 2.5 iload 0.5m}]
+    }
+    file delete -force $fresh
+    set bench [records::figures $log]
     if {[catch {exec tclsh [file join $root bench bounce.tcl] $supply} text]} {
         records::fail "bounce measurement failed at $point: $text"
     }

@@ -6,7 +6,8 @@
 # startup: 1.7 V, 0.5 mA, tt and ss_cold. steady: 2 mA at 2.5 V and
 # 1.7 V, tt and ss_cold. onset: 1.7 V over a range of loads, tt and
 # ss_cold. Every block is a schematic. The edge lines of each run are
-# kept in build/records/substrate/RUN/edges.txt.
+# kept in build/records/substrate/RUN/edges.txt, and the table in
+# build/records/substrate/table_PARTS.txt.
 
 source [file join [file dirname [info script]] records.tcl]
 
@@ -100,7 +101,7 @@ if {"onset" in $parts} {
 }
 
 file mkdir $out
-set handle [open [file join $out table.txt] w]
+set handle [open [file join $out table_[join $parts _].txt] w]
 puts $handle [join $lines \n]
 close $handle
 puts [join $lines \n]
