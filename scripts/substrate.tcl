@@ -2,10 +2,11 @@
 # ------------------------------------------------------------------
 # substrate.tcl  Start-up and heavy-load runs with the vertical PNP
 # ------------------------------------------------------------------
-# Usage: tclsh scripts/substrate.tcl [startup|steady|onset ...]
+# Usage: tclsh scripts/substrate.tcl [startup|steady|onset|onset_CORNER ...]
 # startup: 1.7 V, 0.5 mA, tt and ss_cold. steady: 2 mA at 2.5 V and
-# 1.7 V, tt and ss_cold. onset: 1.7 V over a range of loads, tt and
-# ss_cold. Every block is a schematic. The edge lines of each run are
+# 1.7 V, tt and ss_cold. onset: a range of lighter loads at 1.7 V and
+# 2.5 V, tt and ss_cold, or one corner with onset_tt or onset_ss_cold.
+# Every block is a schematic. The edge lines of each run are
 # kept in build/records/substrate/RUN/edges.txt, and the table in
 # build/records/substrate/table_PARTS.txt.
 
@@ -15,8 +16,15 @@ set root $records::root
 set out [file join $root build records substrate]
 set parts {startup steady onset}
 if {[llength $argv] > 0} { set parts $argv }
+set onset_corners {}
 foreach part $parts {
-    if {$part ni {startup steady onset}} { records::fail "unknown part '$part'" }
+    switch -- $part {
+        startup - steady {}
+        onset         { lappend onset_corners tt ss_cold }
+        onset_tt      { lappend onset_corners tt }
+        onset_ss_cold { lappend onset_corners ss_cold }
+        default       { records::fail "unknown part '$part'" }
+    }
 }
 
 set cells {}
@@ -81,7 +89,7 @@ proc steady {name corner vdd iload} {
     return [format "%-8s %-8s %4s %6.2f %7.4f %8.4f %8.4f %9.4f %9.4f %9.5f" {*}$row]
 }
 
-if {"steady" in $parts || "onset" in $parts} {
+if {"steady" in $parts || [llength $onset_corners] > 0} {
     lappend lines [format "%-8s %-8s %4s %6s %7s %8s %8s %9s %9s %9s" \
         run corner vdd iload_ma vout pump_over pump_min peak_ma edge_pc total_nc]
 }
@@ -92,10 +100,10 @@ if {"steady" in $parts} {
         }
     }
 }
-if {"onset" in $parts} {
-    foreach corner {tt ss_cold} {
-        foreach iload {1e-3 1.25e-3 1.5e-3} {
-            lappend lines [steady onset_${corner}_$iload $corner 1.7 $iload]
+foreach corner $onset_corners {
+    foreach {vdd iloads} {1.7 {0.75e-3 1e-3 1.25e-3} 2.5 {1e-3 1.5e-3}} {
+        foreach iload $iloads {
+            lappend lines [steady onset_${corner}_${vdd}_$iload $corner $vdd $iload]
         }
     }
 }
