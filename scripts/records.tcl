@@ -58,6 +58,13 @@ proc records::header {corner} {
 # cells are the subcircuit files, params the .param lines that follow
 # the deck (ngspice keeps the last of a name). Returns the run's log.
 proc records::run {dir corner cells deck params} {
+    lassign [attempt $dir $corner $cells $deck $params] status text
+    if {$status ne "ok"} { fail $text }
+    return $text
+}
+
+# As run, but returns {ok LOG} or {failed MESSAGE} instead of stopping.
+proc records::attempt {dir corner cells deck params} {
     file mkdir $dir
     set lines [list "* [file rootname [file tail $deck]] at $corner"]
     lappend lines {*}[header $corner]
@@ -83,11 +90,11 @@ proc records::run {dir corner cells deck params} {
     set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
     cd $here
     set log [read_file [file join $dir run.log]]
-    if {$status} { fail "ngspice failed in $dir: $message" }
     if {[regexp -line -nocase {^\s*error.*$|^.*(simulation interrupted|failed!|timestep too small).*$} $log line]} {
-        fail "$line (see $dir/run.log)"
+        return [list failed "$line (see $dir/run.log)"]
     }
-    return $log
+    if {$status} { return [list failed "ngspice failed in $dir: $message"] }
+    return [list ok $log]
 }
 
 proc records::read_file {path} {

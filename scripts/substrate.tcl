@@ -35,12 +35,14 @@ foreach cell {nonoverlap plate_driver level_shifter booster transfer} {
 # ------------------------------------------------------------------
 # One run and its substrate figures
 # ------------------------------------------------------------------
+# A run that fails returns {failed MESSAGE} instead of figures.
 proc measure {name corner deck vdd iload from} {
     global out cells root
     set dir [file join $out $name]
     file delete -force $dir
-    set log [records::run $dir $corner $cells [file join $root bench records $deck] \
-                 [list vdd $vdd iload $iload]]
+    lassign [records::attempt $dir $corner $cells [file join $root bench records $deck] \
+                 [list vdd $vdd iload $iload]] status log
+    if {$status ne "ok"} { return [list failed $log] }
     set bench [records::figures $log]
     if {[catch {exec tclsh [file join $root bench records substrate_charge.tcl] \
                     [file join $dir substrate.txt] $from} text]} {
@@ -65,6 +67,7 @@ if {"startup" in $parts} {
         run corner vdd iload_ma vout t_start pump_min peak_ma edge_pc at_vout total_nc]
     foreach corner {tt ss_cold} {
         set result [measure startup_$corner $corner substrate_startup.sp 1.7 0.5m 0]
+        if {[lindex $result 0] eq "failed"} { records::fail [lindex $result 1] }
         set row [list startup $corner 1.7 0.5]
         foreach name {vout t_start pump_min substrate_peak_ma substrate_edge_max_pc
                       substrate_edge_max_vout substrate_total_nc} {
@@ -78,8 +81,19 @@ if {"startup" in $parts} {
 # ------------------------------------------------------------------
 # Steady state at heavy loads
 # ------------------------------------------------------------------
+# An unsettled run is printed as such and fails the whole target at
+# its end, so the other loads still run.
+set unsettled 0
 proc steady {name corner vdd iload} {
     set result [measure $name $corner substrate_steady.sp $vdd $iload 4e-6]
+    if {[lindex $result 0] eq "failed"} {
+        if {![string match "*not settled*" [lindex $result 1]]} {
+            records::fail [lindex $result 1]
+        }
+        incr ::unsettled
+        puts stderr "substrate: $name not settled"
+        return [format "%-8s %-8s %4s %6.2f not settled" $name $corner $vdd [expr {$iload * 1e3}]]
+    }
     set row [list $name $corner $vdd [expr {$iload * 1e3}]]
     foreach figure {vout pump_over_vout pump_min substrate_peak_ma substrate_edge_max_pc
                     substrate_total_nc} {
@@ -113,3 +127,6 @@ set handle [open [file join $out table_[join $parts _].txt] w]
 puts $handle [join $lines \n]
 close $handle
 puts [join $lines \n]
+if {$unsettled > 0} {
+    records::fail "$unsettled runs did not settle (see the table)"
+}

@@ -74,17 +74,16 @@ The table gives lighter loads at 1.7 V. The 0.5 mA rows are the settled end of t
 | ss_cold | 1.7 | 1.0 | 2.787 | 0.540 | 1.23 |
 | ss_cold | 1.7 | 1.25 | not settled, 2.26 V and falling 44 mV/us | | |
 
-The charge per edge grows slowly from its displacement floor with no sharp knee up to the collapse, because at these loads the drain junctions pass microamperes at most (a diode of 4e-15 A carries about 5 uA at 0.54 V). Conduction is taken to start where the pump node passes VOUT by 0.5 V, which is about 1.15 mA at tt and 0.93 mA at ss_cold, at 1.7 V. At 1.7 V the doubler stops regulating soon after (between 1.25 mA and 1.5 mA at tt and between 1.0 mA and 1.25 mA at ss_cold, with the PNP's added capacitance), so at 1.7 V the maximum load is set by the collapse as much as by the diodes.
-
-## 6 Not run
-
-The runs at 2.5 V below 2 mA are not in this note (see section 7), and the ss_cold runs at 2.5 V below 2 mA were not run. No run was made with the three drawn blocks extracted, because the PNP must reach the level shifters' inner nodes by name. No run covered the booster's n+ drains as lateral or vertical NPN emitters. The transfer wells were not switched.
-
-## 7 Loads at 2.5 V
-
-The table gives the lighter loads at 2.5 V, tt.
+The table gives the same at 2.5 V and tt, with the 2 mA run of section 4 beside them.
 
 | Load (mA) | VOUT (V) | Pump over VOUT (V) | Charge per edge (pC) |
 |----------:|---------:|-------------------:|---------------------:|
-| 1.0 | pending | | |
-| 1.5 | pending | | |
+| 1.0 | 4.589 | 0.430 | 1.30 |
+| 1.5 | 4.435 | 0.603 | 1.73 |
+| 2.0 | 4.265 | 0.712 | 5.94 |
+
+The charge per edge grows slowly from its displacement floor with no sharp knee up to the collapse, because at these loads the drain junctions pass microamperes at most (a diode of 4e-15 A carries about 5 uA at 0.54 V). Conduction is taken to start where the pump node passes VOUT by 0.5 V, which is about 1.15 mA at tt and 0.93 mA at ss_cold at 1.7 V, and about 1.2 mA at tt and 2.5 V. The substrate charge at 2.5 V rises clearly only between 1.5 mA and 2 mA. A maximum load rated below the onset is therefore 0.9 mA, set by ss_cold at 1.7 V. At 1.7 V the doubler stops regulating soon after (between 1.25 mA and 1.5 mA at tt and between 1.0 mA and 1.25 mA at ss_cold, with the PNP's added capacitance), so at 1.7 V the maximum load is set by the collapse as much as by the diodes.
+
+## 6 Not run
+
+The ss_cold runs at 2.5 V below 2 mA were not run, because the ss_cold sweep stopped at its unsettled 1.25 mA point at 1.7 V. No run was made with the three drawn blocks extracted, because the PNP must reach the level shifters' inner nodes by name. No run covered the booster's n+ drains as lateral or vertical NPN emitters. The transfer wells were not switched.
