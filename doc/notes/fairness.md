@@ -49,7 +49,7 @@ The ratios of Kordo's bounce at the product setting (20.29 mV windowed and over 
 
 The two lowest windowed conventional figures (11.62 mV and 17.35 mV) come from points whose rising plate ends 13.7 ns to 14.6 ns after the clock edge, so their largest deviation falls after the 10 ns window. They show the window's blind spot rather than a quieter doubler, and the whole-cycle figure (20.87 mV) is the fair one there. The point with a 12 um delay on the pull-down turn-on reaches 22.59 mV with its peak at 8.39 ns, inside the window, with a plate timing close to the product's. The conventional doubler's bounce is thus set mainly by where its shoot-through falls against the 2.8 ns package ring, and the product driver puts it near a maximum.
 
-Kordo's own bounce moves less over the same copies, from 11.9 mV to 40.0 mV, and reads 20.3 mV at the product setting. The sweep changed no file of the product.
+Kordo's own bounce also moves over the same copies, from 11.9 mV to 40.0 mV, and reads 20.3 mV at the product setting. The sweep changed no file of the product.
 
 ## 5 Not run
 
