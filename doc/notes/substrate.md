@@ -19,7 +19,7 @@ Each PNP is the kit's sky130_fd_pr__pnp_05v5_W3p40L3p40 (combined/continuous/mod
 
 The PMOS models keep their own drain diodes, so each junction is present twice and the forward current splits about equally between the model's diode and the PNP's emitter. The substrate current printed is the PNP's collector current alone, so the junction's real substrate current is about twice the figure. The PNP also adds its junction capacitances on top of the models' own, about 5.9 pF from each pump node to VOUT and 22 pF from VOUT to the substrate in all. The former lowers VOUT (3.144 V at tt and 3.109 V at ss_cold against 3.165 V on the plain schematic at ss_cold) and slows the start-up, and the latter's displacement current as VOUT rises and ripples is counted with the substrate charge, about 70 pC over a start-up and a floor near 0.7 pC per edge in steady state.
 
-The measurement (bench/records/substrate_charge.tcl) integrates only the current that leaves the collectors, over the half period after each clock edge, and reads VOUT at the edge. The decks are bench/records/substrate_startup.sp (the start-up bench, 13 us) and bench/records/substrate_steady.sp (the steady bench from the pumped state, 5 us, last microsecond measured, settled to 2 mV). Every block is a schematic, including the three drawn ones. All figures come from `make substrate` (`tclsh scripts/substrate.tcl`, with the loads of section 5 run as `onset_tt` and `onset_ss_cold`) on commits ca7c8e4 and 98fd90c, whose circuits are those of 8dfc099.
+The measurement (bench/records/substrate_charge.tcl) integrates only the current that leaves the collectors, over the half period after each clock edge, and reads VOUT at the edge. The decks are bench/records/substrate_startup.sp (the start-up bench, 13 us) and bench/records/substrate_steady.sp (the steady bench from the pumped state, 5 us, last microsecond measured, settled to 2 mV). Every block is a schematic, including the three drawn ones. All figures come from `make substrate` (`tclsh scripts/substrate.tcl`, with the loads of section 5 run as `onset_tt` and `onset_ss_cold`) on commits ca7c8e4 to 39ffcd2, whose circuits are those of 8dfc099. The target ends with an error, because two of its loads at 1.7 V do not settle (section 5).
 
 ## 3 Start-up
 
@@ -74,16 +74,19 @@ The table gives lighter loads at 1.7 V. The 0.5 mA rows are the settled end of t
 | ss_cold | 1.7 | 1.0 | 2.787 | 0.540 | 1.23 |
 | ss_cold | 1.7 | 1.25 | not settled, 2.26 V and falling 44 mV/us | | |
 
-The table gives the same at 2.5 V and tt, with the 2 mA run of section 4 beside them.
+The table gives the same at 2.5 V, with the 2 mA runs of section 4 beside them.
 
-| Load (mA) | VOUT (V) | Pump over VOUT (V) | Charge per edge (pC) |
-|----------:|---------:|-------------------:|---------------------:|
-| 1.0 | 4.589 | 0.430 | 1.30 |
-| 1.5 | 4.435 | 0.603 | 1.73 |
-| 2.0 | 4.265 | 0.712 | 5.94 |
+| Corner | Load (mA) | VOUT (V) | Pump over VOUT (V) | Charge per edge (pC) |
+|--------|----------:|---------:|-------------------:|---------------------:|
+| tt | 1.0 | 4.589 | 0.430 | 1.30 |
+| tt | 1.5 | 4.435 | 0.603 | 1.73 |
+| tt | 2.0 | 4.265 | 0.712 | 5.94 |
+| ss_cold | 1.0 | 4.546 | 0.484 | 1.69 |
+| ss_cold | 1.5 | 4.374 | 0.680 | 2.26 |
+| ss_cold | 2.0 | 4.191 | 0.827 | 4.88 |
 
-The charge per edge grows slowly from its displacement floor with no sharp knee up to the collapse, because at these loads the drain junctions pass microamperes at most (a diode of 4e-15 A carries about 5 uA at 0.54 V). Conduction is taken to start where the pump node passes VOUT by 0.5 V, which is about 1.15 mA at tt and 0.93 mA at ss_cold at 1.7 V, and about 1.2 mA at tt and 2.5 V. The substrate charge at 2.5 V rises clearly only between 1.5 mA and 2 mA. A maximum load rated below the onset is therefore 0.9 mA, set by ss_cold at 1.7 V. At 1.7 V the doubler stops regulating soon after (between 1.25 mA and 1.5 mA at tt and between 1.0 mA and 1.25 mA at ss_cold, with the PNP's added capacitance), so at 1.7 V the maximum load is set by the collapse as much as by the diodes.
+The charge per edge grows slowly from its displacement floor with no sharp knee up to the collapse, because at these loads the drain junctions pass microamperes at most (a diode of 4e-15 A carries about 5 uA at 0.54 V). Conduction is taken to start where the pump node passes VOUT by 0.5 V, which is about 1.15 mA at tt and 0.93 mA at ss_cold at 1.7 V, and about 1.2 mA at tt and 1.04 mA at ss_cold at 2.5 V. The substrate charge at 2.5 V rises clearly only between 1.5 mA and 2 mA. A maximum load rated below the onset is therefore 0.9 mA, set by ss_cold at 1.7 V. At 1.7 V the doubler stops regulating soon after (between 1.25 mA and 1.5 mA at tt and between 1.0 mA and 1.25 mA at ss_cold, with the PNP's added capacitance), so at 1.7 V the maximum load is set by the collapse as much as by the diodes.
 
 ## 6 Not run
 
-The ss_cold runs at 2.5 V below 2 mA were not run, because the ss_cold sweep stopped at its unsettled 1.25 mA point at 1.7 V. No run was made with the three drawn blocks extracted, because the PNP must reach the level shifters' inner nodes by name. No run covered the booster's n+ drains as lateral or vertical NPN emitters. The transfer wells were not switched.
+No run was made with the three drawn blocks extracted, because the PNP must reach the level shifters' inner nodes by name. No run covered the booster's n+ drains as lateral or vertical NPN emitters. The transfer wells were not switched.
