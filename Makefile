@@ -125,3 +125,19 @@ curves-plot:
 	@command -v gnuplot > /dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
 	@mkdir -p doc/plots
 	gnuplot -e "dir='$(CURVES)'; out='doc/plots'" scripts/curves.gp
+
+# ------------------------------------------------------------------
+# Records outside CI
+# ------------------------------------------------------------------
+# Long runs whose results are recorded in doc/notes. Each target
+# leaves its table under build/records.
+.PHONY: crossings fairness substrate
+
+crossings: tools layout
+	tclsh scripts/crossings.tcl
+
+fairness: tools
+	tclsh scripts/fairness.tcl
+
+substrate: tools
+	tclsh scripts/substrate.tcl
