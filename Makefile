@@ -131,7 +131,7 @@ curves-plot:
 # ------------------------------------------------------------------
 # Long runs whose results are recorded in doc/notes. Each target
 # leaves its table under build/records.
-.PHONY: crossings fairness substrate
+.PHONY: crossings fairness substrate substrate-wells
 
 crossings: tools layout
 	tclsh scripts/crossings.tcl
@@ -141,3 +141,13 @@ fairness: tools
 
 substrate: tools
 	tclsh scripts/substrate.tcl
+
+# The start-up with the transfer wells switched, on a patched copy of
+# the tree under build/records/wells
+WELLS := build/records/wells
+
+substrate-wells: tools
+	rm -rf $(WELLS) && mkdir -p $(WELLS)
+	git archive HEAD | tar -x -C $(WELLS)
+	patch -s -p1 -d $(WELLS) < bench/records/switched_wells.patch
+	cd $(WELLS) && tclsh scripts/substrate.tcl startup

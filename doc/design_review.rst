@@ -41,7 +41,7 @@ Every figure quoted is a schematic figure from the run named beside it.
        allowed.
      - lead printed by the steady and bounce benches at every corner;
        bench/blocks/plates.sp at sf and fs
-     - superseded: with both transfer devices held off the falling plate must lead (DR-19); the row plate_lead holds it at 1.2 ns or more at every corner and at 1.7 V and 2.5 V; sf and fs are not run yet (crossings, pending)
+     - superseded: with both transfer devices held off the falling plate must lead (DR-19); the row plate_lead holds it at 1.2 ns or more at every corner and at 1.7 V and 2.5 V; at the crossings the lead falls to 1.13 ns at fs, -40 C and 2.5 V, with 1.61 pC of back-conduction (doc/notes/crossings.md, pending crossing_plate_lead)
    * - DR-3
      - Bounce ratio. Each plate edge draws about 14 pC from die VDD in both
        netlists, while the technique only softens the transfer current
@@ -51,7 +51,7 @@ Every figure quoted is a schematic figure from the run named beside it.
        edge, gate-slope reduction on the plate pull-up. Each attempt
        recorded, the row never eased.
      - bounce bench, windowed and whole-cycle bounce of both netlists
-     - closed by DR-12: rows bounce_ratio and bounce_ratio_cycle met at tt (README, section 2); the fairness sweep of DR-18 is not run yet
+     - closed by DR-12 for the specification's comparison: rows bounce_ratio and bounce_ratio_cycle met at tt (README, section 2); against the conventional doubler's best plate timing the ratio is 0.90 (DR-18)
    * - DR-4
      - A signed integral of OUTL and OUTR reads about -50 pC whatever the
        reverse flow, and the incoming device's reverse pulse hides under
@@ -201,8 +201,8 @@ non-overlap generator and plate drivers as schematics.
        plate.
      - steady bench reverse charge per device (reverse_charge_m4l,
        reverse_charge_m4r) and race_ns at every corner
-     - closed at the three corners; sf and fs wait for the crossings
-       (pending)
+     - closed: reverse charge 0.49 pC at most and race 1.61 ns at least
+       over the three corners and the crossings (doc/notes/crossings.md)
    * - DR-14
      - Bounce window: a late plate edge puts the conventional doubler's
        peak after the 10 ns window.
@@ -234,7 +234,9 @@ non-overlap generator and plate drivers as schematics.
      - minor
      - Start-up text corrected; the pnp run includes the MA drains.
      - start-up run with pnp_05v5 at every p+ drain in the VOUT well
-     - open: the pnp run is not built yet (pending startup_substrate)
+     - open: the MA drains are in the pnp run; a start-up sends 1.20 nC
+       (tt) and 1.39 nC (ss_cold) into the substrate, mostly before VOUT
+       reaches 1.3 V (doc/notes/substrate.md, pending substrate_wells)
    * - DR-18
      - A shared plate driver could suit Kordo and not the conventional
        doubler. With the divided driver the conventional bounce rose from
@@ -244,7 +246,9 @@ non-overlap generator and plate drivers as schematics.
        bounce swept over ramp and lead, and the ratio against its lowest
        value reported.
      - sweep outside CI, recorded in the datasheet
-     - open: the sweep is not run yet (pending fairness_sweep)
+     - open: swept over 12 settings (doc/notes/fairness.md); Kordo's
+       bounce is 0.90 of the conventional doubler's lowest with its peak
+       inside the window, against 0.6 (pending fairness_ratio)
    * - DR-19
      - Timing with the lead: the booster device turns off only after a
        part of the falling swing, so the rising plate must wait, and the
@@ -264,14 +268,18 @@ non-overlap generator and plate drivers as schematics.
      - pnp run and a 2 mA steady run print the substrate charge; well
        switching above 1 nC.
      - start-up run with pnp_05v5; steady run at 2 mA
-     - open: not run yet (pending startup_substrate)
+     - open: start-up 1.20 nC to 1.39 nC, above 1 nC; the UP-hold range
+       gives only 80 pC to 92 pC of it; diodes conduct at 2 mA. The wells
+       are not switched yet (pending substrate_wells); the maximum load is
+       rated at 0.75 mA, below the 0.93 mA onset at ss_cold and 1.7 V
    * - DR-21
      - UP threshold: a static gate on the plate switches at 55 % to 60 %
        of the swing and would clear under droop if set higher.
      - minor
      - UP is a latch set by the plate and cleared by PU.
      - steady bench reverse charge per device and race_ns at every corner
-     - closed at the three corners; sf and fs wait for the crossings
+     - closed: race 1.61 ns at least over the corners and crossings
+       (doc/notes/crossings.md)
    * - DR-22
      - VOUT at ss_cold falls to 3.12 V to 3.14 V with the later turn-on.
      - minor

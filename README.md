@@ -32,6 +32,8 @@ The macro has four pins, listed below.
 
 ## 2 Results
 
+The datasheet, doc/datasheet.md, gives every figure at each corner with its source and run, the load curves, the comparison with the conventional doubler, the real-number model's records and the area. This section sums it up.
+
 The table below gives each row of the specification with its worst figure over the corners it names, from `signoff run signoff/kordo.toml` on commit a174e81. In that run the level shifter, booster and transfer stage are simulated from their extracted layouts (capacitance only), and the non-overlap generator, the plate drivers, the flying capacitors and the wires between blocks are schematics with junction areas and estimated loads. Signoff therefore calls every figure a schematic one; it is extracted for the three drawn blocks and schematic for the rest.
 
 | Row | Figure | Limit | Corners | Status |
@@ -45,7 +47,7 @@ The table below gives each row of the specification with its worst figure over t
 | bounce_ratio | 0.450 | at most 0.6 | tt, VDD 2.5 V, 0.5 mA | met |
 | bounce_ratio_corners (stretch) | 0.467 (ff_hot) | at most 0.6 | all three | met |
 | bounce_ratio_mismatch (stretch) | 0.457 (sample 2 of 8) | at most 0.6 | tt, eight fixed seeds | met |
-| model_agreement | none | at most 3 % | all three | the model is not built |
+| model_agreement | 1.08 % (ss_cold) | at most 3 % | all three, corner supply, 0.5 mA | met (model bench, commit f2d6b0d) |
 
 The project adds rows of its own, from the design review, listed below.
 
@@ -55,7 +57,7 @@ The project adds rows of its own, from the design review, listed below.
 | device_voltage | 5.18 V (ss_cold, no load) | at most 5.5 V | all three, VDD 2.5 V, no load and 0.5 mA | met |
 | plate_lead | 1.405 ns (ss_cold, 2.5 V) | at least 1.2 ns | all three, VDD 1.7 V and 2.5 V, 0.5 mA | met |
 
-The corners are tt (2.1 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high resistance, low capacitance) and ff_hot (ff, 2.5 V, 85 C, low resistance, high capacitance). A row that names a supply runs at that supply at every corner. The whole-cycle bounce ratio guards the windowed one against a peak after the 10 ns window, and the lead bound comes from the sweep in doc/notes/lead_window.md. The bounce of both netlists peaks 7.2 ns to 8.5 ns after the clock edge. The conventional doubler's bounce rose from 35 mV to 49 mV at tt when both netlists took the divided driver, and the sweep that would show the ratio against its lowest value is not run yet. The plan's 4 ns to 6 ns plate ramps and the 10 ns end of the rising plate at ss_cold are not reached (doc/notes/plates.md). doc/design_review.rst holds the review findings and what covers each.
+The corners are tt (2.1 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high resistance, low capacitance) and ff_hot (ff, 2.5 V, 85 C, low resistance, high capacitance). A row that names a supply runs at that supply at every corner. The whole-cycle bounce ratio guards the windowed one against a peak after the 10 ns window, and the lead bound comes from the sweep in doc/notes/lead_window.md. The bounce of both netlists peaks 7.2 ns to 8.5 ns after the clock edge. The conventional doubler's bounce depends strongly on its plate timing. Swept over the ramp and lead of its plates (doc/notes/fairness.md), its lowest bounce with the peak inside the window is 22.6 mV, against which Kordo's 20.3 mV (schematic) gives 0.90, so the bounce advantage holds only against the shared driver. The start-up sends 1.2 nC to 1.4 nC into the substrate through the transfer PMOS drains (doc/notes/substrate.md), above the 1 nC allowed, and the corner crossings miss the lead row at fs (doc/notes/crossings.md). Each of these is listed in signoff/pending. The plan's 4 ns to 6 ns plate ramps and the 10 ns end of the rising plate at ss_cold are not reached (doc/notes/plates.md). doc/design_review.rst holds the review findings and what covers each.
 
 The level shifter, booster and transfer stage are drawn by layout/core.tcl from the kit's device generators, and each is signed off alone on its extracted layout by a configuration of its own, with zero DRC errors and an LVS match. The table below gives their areas and rows at each corner, from `signoff run` on signoff/level_shifter.toml, signoff/booster.toml and signoff/transfer.toml, with the schematic figure beside them. The drawn core covers 4325 um2 in these three cells. The flying capacitors, the plate drivers and the non-overlap generator are not drawn.
 
@@ -71,9 +73,9 @@ The picture below shows the three cells, from `make plots`, which generated it.
 
 ## 3 Use
 
-The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT` (sky130A), Magic (8.3), KLayout (for `make plots` and signoff's DRC), tclsh, make, and `signoff`, the sign-off command installed on the design machines. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice (45), the SKY130 kit under `$PDK_ROOT` (sky130A), Magic (8.3), KLayout (for `make plots` and signoff's DRC), Icarus Verilog (for the real-number model), tclsh, make, and `signoff`, the sign-off command installed on the design machines. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
-On a fresh machine two commands do all the set-up and work. Each installs tclsh from Debian's packages when it is missing, and stops with an error when ngspice, Magic, `signoff` or the kit is missing.
+On a fresh machine two commands do all the set-up and work. Each installs tclsh and Icarus Verilog from Debian's packages when they are missing, and stops with an error when ngspice, Magic, `signoff` or the kit is missing.
 
 | Command      | What it does |
 |--------------|--------------|
@@ -82,7 +84,21 @@ On a fresh machine two commands do all the set-up and work. Each installs tclsh 
 
 `bash .ci/run` on a clean clone with an empty HOME took 642 s on eight cores (commit 98be5e8, whose circuits are those of a174e81), of which the kordo spec check took 590 s; it ended SIGNOFF OPEN for kordo and SIGNOFF PASS for each drawn block.
 
-Other targets are `make test` (the measurement tests alone), `make layout` (the drawn blocks into build/layout), `make plots` (the layout picture), `tclsh scripts/lead_sweep.tcl CORNER GAP START ...` (the lead sweep) and `make blocks CORNER=ss_cold` (every block bench in bench/blocks at one corner, outside sign-off). One bench at one corner runs with `signoff sim signoff/kordo.toml steady --corner tt`.
+Other targets are listed below. The records run outside CI, and their results are kept in the notes under doc/notes and in the datasheet.
+
+| Command | What it does |
+|---------|--------------|
+| `make test` | the tests of the project's own measurements and of the model's arithmetic |
+| `make layout` | the drawn blocks into build/layout |
+| `make plots` | the layout picture |
+| `make model` | the model bench at the three corners, with a Verilator lint of the model |
+| `make loadstep`, `make spectrum` | the model's millisecond load steps and output spectrum, with their plots |
+| `make curves` | the load sweep, start-up and die VDD runs behind the datasheet's curves (about an hour on one core) |
+| `make crossings`, `make fairness`, `make substrate` | the corner crossings, the conventional doubler's bounce sweep and the start-up run with the substrate PNP |
+| `make blocks CORNER=ss_cold` | every block bench in bench/blocks at one corner |
+| `tclsh scripts/lead_sweep.tcl CORNER GAP START ...` | the lead sweep |
+
+One bench at one corner runs with `signoff sim signoff/kordo.toml steady --corner tt`.
 
 ## 4 Files
 
@@ -95,9 +111,12 @@ The tree is laid out as listed below.
 | bench/blocks/ | block benches, run by scripts/blockbench.tcl, and the rows of the drawn blocks |
 | layout/ | core.tcl, the Magic script that draws the core cells |
 | signoff/ | the sign-off configurations (kordo and one for each drawn block), the locked limits and the pending list |
-| tests/ | tests of the measurements; tests/cases holds their inputs |
-| doc/ | the design review table and design notes |
+| model/ | the real-number SystemVerilog model, its testbench and the model bench |
+| bench/records/ | decks and configurations of the records outside CI |
+| scripts/ | block-bench runner, sweeps, records and the plot scripts |
+| tests/ | tests of the measurements and the model; tests/cases holds their inputs, tests/faults the planted faults |
+| doc/ | the datasheet, the design review table, design notes and plots |
 
 ## 5 Open items
 
-Every row that is not met yet, and every part of the specification not built yet, is listed in signoff/pending with its figure and reason, and CI prints that list. The macro holds no logic, so no logic bench, reset test, OpenROAD flow or logic fault applies.
+Every row that is not met yet, and every part of the specification not built yet, is listed in signoff/pending with its figure and reason, and CI prints that list. The planted faults are listed in signoff/kordo.toml and signoff/transfer.toml: a flying capacitor at half its size, the turn-off PMOS wired across its gate resistor, and a gate-resistor segment shorted in the layout. The macro holds no logic, so no logic bench, reset test, OpenROAD flow or logic fault applies.

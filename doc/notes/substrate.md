@@ -4,7 +4,7 @@
 
 Every p+ drain in a VOUT well is the emitter of a vertical PNP whose collector is the substrate. With the kit's PNP placed at each of them, a start-up at 1.7 V and 0.5 mA sends 1.20 nC into the substrate at tt and 1.39 nC at ss_cold, above the 1 nC allowed, and the real figure is about twice that (section 2). Most of it flows in the first edges of the clock, while VOUT is still below 1.3 V and the pump nodes precharge it through the drain-to-well diodes, with up to 194 pC on one edge. The charge expected from the UP hold (VOUT from 1.3 V to 2 VDD - 0.7 V) stays small, 80 pC to 92 pC over the whole of that range.
 
-At 2 mA the drain diodes conduct. At 2.5 V the pump node passes VOUT by 0.71 V to 0.83 V and each edge sends about 5 pC to 6 pC into the substrate. At 1.7 V the doubler cannot carry 2 mA at all. VOUT collapses to 0.3 V to 0.6 V, the pump nodes dip below ground, and each edge sends 111 pC to 127 pC into the substrate. Both results meet the conditions for switching the transfer wells to the higher of pump node and VOUT. That is a change to the drawn transfer stage, which was not made here.
+At 2 mA the drain diodes conduct. At 2.5 V the pump node passes VOUT by 0.71 V to 0.83 V and each edge sends about 5 pC to 6 pC into the substrate. At 1.7 V the doubler cannot carry 2 mA at all. VOUT collapses to 0.3 V to 0.6 V, the pump nodes dip below ground, and each edge sends 111 pC to 127 pC into the substrate. Both results meet the conditions for switching the transfer wells to the higher of pump node and VOUT. That is a change to the drawn transfer stage, which is not made yet. A schematic trial of it halves the start-up charge (section 6).
 
 ## 2 Method
 
@@ -87,6 +87,19 @@ The table gives the same at 2.5 V, with the 2 mA runs of section 4 beside them.
 
 The charge per edge grows slowly from its displacement floor with no sharp knee up to the collapse, because at these loads the drain junctions pass microamperes at most (a diode of 4e-15 A carries about 5 uA at 0.54 V). Conduction is taken to start where the pump node passes VOUT by 0.5 V, which is about 1.15 mA at tt and 0.93 mA at ss_cold at 1.7 V, and about 1.2 mA at tt and 1.04 mA at ss_cold at 2.5 V. The substrate charge at 2.5 V rises clearly only between 1.5 mA and 2 mA. A maximum load rated below the onset is therefore 0.9 mA, set by ss_cold at 1.7 V. At 1.7 V the doubler stops regulating soon after (between 1.25 mA and 1.5 mA at tt and between 1.0 mA and 1.25 mA at ss_cold, with the PNP's added capacitance), so at 1.7 V the maximum load is set by the collapse as much as by the diodes.
 
-## 6 Not run
+## 6 Trial of switched transfer wells
 
-No run was made with the three drawn blocks extracted, because the PNP must reach the level shifters' inner nodes by name. No run covered the booster's n+ drains as lateral or vertical NPN emitters. The transfer wells were not switched.
+The fallback gives each transfer PMOS its own well, switched to the higher of its pump node and VOUT by two cross-coupled PMOS (20 um each), so that a pump node above VOUT no longer forward-biases its drain junction. The turn-off PMOS and the gate resistors stay in the VOUT well. The trial is bench/records/switched_wells.patch, which `make substrate-wells` applies to a copy of the tree before it runs the start-up part of `make substrate`. The pump-node PNPs take the switched well as their base, and a PNP for the transfer sources and the switches' VOUT terminals (multiplier 670) is added in each switched well. Every block is a schematic. The table gives the start-up at 1.7 V and 0.5 mA against the runs of section 3.
+
+| Corner | Wells | VOUT (V) | t_start (us) | Lowest pump voltage (V) | Largest charge per edge (pC) | Total charge (nC) |
+|--------|-------|---------:|-------------:|------------------------:|-----------------------------:|------------------:|
+| tt | at VOUT | 3.144 | 2.94 | -0.381 | 194.2 | 1.198 |
+| tt | switched | 3.146 | 2.55 | -0.171 | 96.5 | 0.650 |
+| ss_cold | at VOUT | 3.109 | 3.65 | -0.448 | 161.7 | 1.386 |
+| ss_cold | switched | 3.105 | 3.26 | -0.275 | 78.1 | 0.677 |
+
+The switched wells halve the printed substrate charge of a start-up and bring it under 1 nC at both corners, with VOUT unchanged within 4 mV. The remainder was not split by device. It includes about 0.22 nC from the supply ramp before the clock starts and the displacement current of the PNP capacitances, which section 2's factor of two does not apply to, and the turn-off PMOS drains, which stay in the VOUT well. With that factor applied to the rest, the real figure may still lie near 1 nC, so the trial shows the direction of the fix but not its margin. These figures come from the trial run on the tree of commit 06aed7f with the patch applied. The drawn transfer stage does not have the switched wells yet, so the product is unchanged and the item stays open in signoff/pending.
+
+## 7 Not run
+
+No run was made with the three drawn blocks extracted, because the PNP must reach the level shifters' inner nodes by name. No run covered the booster's n+ drains as lateral or vertical NPN emitters. The transfer wells were switched only in the schematic trial of section 6, not in the drawn transfer stage, and the trial ran no 2 mA steady case.

@@ -1,0 +1,214 @@
+# Kordo voltage doubler datasheet
+
+## 1 Description
+
+Kordo is an on-chip cross-coupled switched-capacitor voltage doubler in SKY130 for a battery-powered microcontroller. It lifts a 1.7 V to 2.5 V supply to about twice that for analog-mux and sampling-switch gates, and gives 3.1 V or more at 0.5 mA from 1.7 V. Two 300 pF MIM flying capacitors are pumped in anti-phase at 5 MHz. Every device is a g5v0d10v5 transistor, a res_high_po resistor or a cap_mim_m3_1 capacitor, since VOUT reaches 5 V.
+
+The doubler switches break-before-make with gate-slope reduction. A res_high_po resistor in series with each transfer-PMOS gate slows its turn-on, and a turn-off PMOS, driven from a level shifter on VOUT, ties that gate to VOUT and so bypasses the resistor. Both transfer devices are held off across every plate edge, and the plate edges themselves are ramped by divided drivers. Against a conventional doubler built from the same blocks with the same plate driver, die VDD bounces less than half as much, the idle current is less than half, and the efficiency is higher. Against the conventional doubler's best plate timing the bounce advantage shrinks to about 10 % (section 6).
+
+The block diagram shows the signal flow from the clock to VOUT.
+
+```
+ CLK --> nonoverlap --PH1,PH2--> plate_driver L --PLATEL--||CFL--+ PUMPL
+                                 plate_driver R --PLATER--||CFR--+ PUMPR
+                                   |  UPL,UPBL / UPR,UPBR        |
+                                   v                             |
+                            level_shifter L,R --LSL,LSR--+       |
+                            (supply VOUT)                |       |
+                                                         v       v
+                                  booster (VDD to PUMPL, PUMPR, cross-coupled)
+                                  transfer (PUMPL, PUMPR to VOUT: M4L, M4R,
+                                            RGL, RGR, MAL, MAR)  --> VOUT
+```
+
+## 2 Pins
+
+The macro has four pins, listed below.
+
+| Pin  | Type   | Direction | Minimum | Maximum | Description |
+|------|--------|-----------|--------:|--------:|-------------|
+| CLK  | digital | input    | 0 V     | VDD     | 5 MHz clock, 50 % duty |
+| VDD  | supply | input     | 1.7 V   | 2.5 V   | battery supply, shared with the CPU |
+| VSS  | ground | input     | 0 V     | 0 V     | ground and substrate |
+| VOUT | supply | output    | 0 V     | 5.0 V   | doubled supply, on 500 pF of MIM outside the macro |
+
+## 3 Operating conditions
+
+The figures of section 4 hold under the conditions below. The bench feeds VDD through a 2 nH, 0.5 ohm package path onto 100 pF of on-die MIM decoupling, and CLK through 200 ohm with 1 ns edges. The load sinks its set current above 1 V and falls linearly to zero at 0 V.
+
+| Parameter | Minimum | Typical | Maximum | Unit |
+|-----------|--------:|--------:|--------:|------|
+| Supply VDD | 1.7 | 2.1 | 2.5 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Process corner | ss | tt | ff | |
+| Clock frequency | | 5 | | MHz |
+| Load current | 0 | 0.5 | 0.75 | mA |
+| Output capacitance (outside the macro) | | 500 | | pF |
+| Die decoupling on VDD | | 100 | | pF |
+
+The signed-off corners are tt (tt, 2.1 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high resistance, low capacitance) and ff_hot (ff, 2.5 V, 85 C, low resistance, high capacitance). A row that names a supply runs at that supply at every corner.
+
+## 4 Electrical characteristics
+
+Every figure in this section comes from `signoff run signoff/kordo.toml` on commit a174e81, whose circuits are those of the present release, unless a column says otherwise. In that run the level shifter, booster and transfer stage are simulated from their extracted layouts (capacitance only), and the non-overlap generator, the plate drivers, the flying capacitors and the wires between blocks are schematics with junction areas and estimated loads. The source column reads "extracted core" for such runs, and sign-off itself calls them schematic figures because the plate drivers and the non-overlap generator are not drawn. The table gives the specification's rows (Kordo specification, section 6) at each signed-off corner.
+
+| Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Source |
+|-----------|------------|------:|---:|--------:|-------:|--------|
+| VOUT | VDD 1.7 V, 0.5 mA | at least 3.1 V | 3.185 V | 3.160 V | 3.203 V | extracted core |
+| Start-up, 0 V to 90 % of VOUT | VDD 1.7 V, 0.5 mA | at most 10 us | 2.34 us | 2.65 us | 2.16 us | extracted core |
+| Reverse charge per edge | VDD 2.5 V, 0.5 mA | at most 2 pC | 0.446 pC | 0.463 pC | 0.421 pC | extracted core |
+| No-load input current | VDD 2.5 V | at most 0.5 mA (tt) | 0.309 mA | 0.295 mA | 0.328 mA | extracted core |
+| Efficiency | VDD 2.5 V, 0.5 mA | at least 60 % (tt) | 74.1 % | 74.6 % | 73.2 % | extracted core |
+| Bounce ratio, windowed | VDD 2.5 V, 0.5 mA | at most 0.6 (tt; stretch elsewhere) | 0.450 | 0.450 | 0.467 | extracted core |
+| Bounce ratio, eight mismatch samples | VDD 2.5 V, 0.5 mA, tt | at most 0.6 (stretch) | 0.446 to 0.457 | | | extracted core |
+| Model VOUT against the transistors | corner supply, 0.5 mA | at most 3 % | 0.035 % | 1.077 % | 0.012 % | model and extracted, `signoff sim signoff/kordo.toml model` on commit f2d6b0d |
+
+The project holds three more rows of its own, from the design review, which the table below gives at the same corners.
+
+| Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Source |
+|-----------|------------|------:|---:|--------:|-------:|--------|
+| Bounce ratio, whole cycle | VDD 2.5 V, 0.5 mA | at most 0.6 (tt) | 0.450 | 0.450 | 0.467 | extracted core |
+| Largest PMOS gate voltage | VDD 2.5 V, no load | at most 5.5 V | 5.08 V | 5.18 V | 5.03 V | extracted core |
+| Plate lead at mid-swing | VDD 2.5 V, 0.5 mA | at least 1.2 ns | 1.443 ns | 1.405 ns | 1.445 ns | extracted core |
+| Plate lead at mid-swing | VDD 1.7 V, 0.5 mA | at least 1.2 ns | 2.836 ns | 3.554 ns | 2.366 ns | extracted core |
+
+The steady bench also gives the figures below, which no row binds. They are printed so that a change in the switching can be seen.
+
+| Parameter | Conditions | tt | ss_cold | ff_hot | Source |
+|-----------|------------|---:|--------:|-------:|--------|
+| Input current | VDD 2.5 V, 0.5 mA | 1.296 mA | 1.281 mA | 1.314 mA | extracted core |
+| Input current | VDD 1.7 V, 0.5 mA | 1.198 mA | 1.193 mA | 1.207 mA | extracted core |
+| Efficiency | VDD 1.7 V, 0.5 mA | 78.2 % | 77.9 % | 78.1 % | extracted core |
+| Turn-off path charge per edge | VDD 2.5 V, 0.5 mA | 4.92 pC | 4.50 pC | 5.41 pC | extracted core |
+| Booster back-conduction per edge | VDD 2.5 V, 0.5 mA | 1.60 pC | 1.18 pC | 2.39 pC | extracted core |
+| Booster back-conduction per edge | VDD 2.5 V, no load | 3.00 pC | 2.31 pC | 3.94 pC | extracted core |
+| Plate ramp, rising and falling (10 % to 90 %) | VDD 2.5 V, 0.5 mA | 2.37, 3.03 ns | 2.34, 2.80 ns | 2.34, 3.17 ns | extracted core |
+| Rising plate at 90 %, after the clock edge | VDD 1.7 V, 0.5 mA | 13.2 ns | 14.9 ns | 12.0 ns | extracted core |
+| Die VDD bounce, Kordo and conventional | VDD 2.5 V, 0.5 mA | 21.8, 48.3 mV | 27.6, 61.4 mV | 17.2, 36.8 mV | extracted core |
+| Time of the largest deviation after the clock edge, Kordo and conventional | VDD 2.5 V, 0.5 mA | 8.35, 7.57 ns | 8.07, 7.25 ns | 8.54, 7.89 ns | extracted core |
+
+The normalised load at the specification point is I_norm = I_load / (C_f f) = 0.5 mA / (300 pF x 5 MHz) = 0.33. The output resistance that the model takes from the transistors at the corner supply is 322 ohm at tt, 465 ohm at ss_cold and 280 ohm at ff_hot, against the specification's estimate of about 330 ohm for the flying capacitors' slow-switching resistance alone (Kordo specification, section 3). V_oc lies 40 mV to 50 mV below 2 VDD, so the pair is a straight-line fit from no load to 1 mA, not a split of the losses.
+
+## 5 Load and maximum load
+
+VOUT and efficiency against load come from the steady bench at each corner, one run a point, from `make curves` on commit 8dfc099 (the circuits of this release), with the three drawn blocks extracted. The table gives the figures behind the curves of section 8. A run that did not settle (mean VOUT drifting 2 mV or more between its last two microseconds) gives no figure, and the table says so.
+
+| Corner | VDD | 0 mA | 0.25 mA | 0.5 mA | 1 mA | 1.5 mA | 2 mA |
+|--------|----:|-----:|--------:|-------:|-----:|-------:|-----:|
+| tt, VOUT | 2.1 V | 4.158 V | 4.078 V | 3.998 V | 3.836 V | 3.669 V | 3.491 V |
+| tt, efficiency | 2.1 V | | 64.7 % | 76.5 % | 81.8 % | 81.4 % | 79.1 % |
+| tt, VOUT | 1.7 V | 3.362 V | 3.275 V | 3.185 V | 2.991 V | not settled | not settled |
+| ss_cold, VOUT | 1.7 V | 3.358 V | 3.261 V | 3.160 V | 2.894 V | not settled | not settled |
+| ss_cold, efficiency | 1.7 V | | 68.4 % | 77.9 % | 78.4 % | | |
+| ff_hot, VOUT | 2.5 V | 4.952 V | 4.883 V | 4.813 V | 4.672 V | 4.530 V | 4.387 V |
+| ff_hot, efficiency | 2.5 V | | 59.5 % | 73.2 % | 81.2 % | 82.6 % | 82.0 % |
+| ff_hot, VOUT | 1.7 V | 3.365 V | 3.285 V | 3.203 V | 3.031 V | 2.831 V | not settled |
+
+At 1.7 V the doubler stops regulating between 1.0 mA and 1.5 mA. As VOUT falls, the transfer devices lose the gate drive VOUT - VDD that turns them on, so their resistance rises and VOUT falls further. Before that, each pump node rises further above VOUT as the load grows, and the drain-to-well diodes of the transfer PMOS begin to conduct into the substrate (section 9). Conduction is taken to start where a pump node passes VOUT by 0.5 V, at about 0.93 mA at ss_cold and 1.15 mA at tt from 1.7 V. The maximum load is therefore rated at 0.75 mA, below that onset at every signed-off corner, and VOUT stays at 3.1 V or more only up to about 0.6 mA at ss_cold and 1.7 V.
+
+## 6 Comparison with the conventional doubler
+
+The conventional doubler is the same netlist with a plain transfer stage, with no gate resistor and no turn-off PMOS, and it shares every other block, the plate driver included. The table gives both at tt and VDD 2.5 V. The bounce figures come from the bounce bench of the sign-off run on commit a174e81, and the conventional doubler's supply figures from `signoff sim bench/records/comparison.toml conventional --corner tt --at vdd=2.5` (and `--at iload=0`) on commit 8dfc099, with the level shifter and booster extracted and the plain transfer stage as a schematic.
+
+| Parameter | Conditions | Kordo | Conventional | Ratio |
+|-----------|------------|------:|-------------:|------:|
+| Die VDD bounce, windowed | 0.5 mA | 21.8 mV | 48.3 mV | 0.450 |
+| Die VDD bounce, whole cycle | 0.5 mA | 21.8 mV | 48.3 mV | 0.450 |
+| No-load input current | no load | 0.309 mA | 0.754 mA | 0.41 |
+| Efficiency | 0.5 mA | 74.1 % | 57.3 % | |
+| VOUT | 0.5 mA | 4.797 V | 4.683 V | |
+
+The shared plate driver could suit Kordo and not the conventional doubler. The conventional doubler's bounce was therefore swept over its plates' ramp and lead, in copies of the plate driver, at tt, 2.5 V and 0.5 mA with every block as a schematic (doc/notes/fairness.md, `make fairness` on commit ca7c8e4). Its bounce moves by a factor of four over that sweep, and the product setting lies near its worst. The table gives Kordo's bounce at the product setting (20.3 mV on schematics) against the conventional doubler's lowest values.
+
+| Conventional reference | Conventional bounce | Ratio |
+|------------------------|--------------------:|------:|
+| product setting, the specification's comparison | 49.0 mV | 0.41 |
+| lowest windowed figure with its peak inside the 10 ns window | 22.6 mV | 0.90 |
+| lowest whole-cycle figure | 20.9 mV | 0.97 |
+| lowest windowed figure (peak at 11.8 ns, after the window) | 11.6 mV | 1.75 |
+
+Against a conventional doubler whose plate driver is tuned for it, Kordo's bounce advantage is therefore small. The specification's bounce row compares the two netlists with the same driver, and it is met. The lower bounce ratio against the conventional doubler's best is not met and is listed as open (section 11). The idle-current and efficiency advantage is not affected by the sweep, since it comes from the removal of shoot-through.
+
+## 7 Real-number model
+
+The real-number SystemVerilog model (model/kordo_model.sv) represents the doubler as an open-circuit voltage behind an output resistance, delivering its charge in packets at twice the clock frequency into the output capacitance, with the quiescent current and a decaying die VDD bounce at each clock edge. Its parameters come from transistor runs at the same corner at no load and 1 mA, and its VOUT at 0.5 mA is compared with a third transistor run (section 4). doc/notes/model.md gives its equations and the source of each parameter.
+
+The model carries the records that are too long for transistor runs. The table gives the load steps of `make loadstep` (0 to 0.5 mA, to 1 mA and back to 0 over 1.4 ms) on commit ff20efb with the parameters of commit f2d6b0d. Each settled level lies within 0.1 mV of V_oc - R_out I_load.
+
+| Corner | VOUT at 0, 0.5, 1 mA | Settling to 1 mV after a step | Largest excursion, ripple included |
+|--------|----------------------|------------------------------:|-----------------------------------:|
+| tt | 4.158, 3.997, 3.836 V | 0.5 us | 334 mV |
+| ss_cold | 3.358, 3.126, 2.894 V | 0.7 us | 467 mV |
+| ff_hot | 4.952, 4.812, 4.673 V | 0.5 us | 292 mV |
+
+The output spectrum at 0.5 mA (`make spectrum`) holds the ripple at twice the clock frequency and its harmonics. The 10 MHz line reads -37.8 dBV in the model against -37.5 dBV in the transistors at tt, -38.2 against -36.1 dBV at ss_cold and -38.4 against -38.6 dBV at ff_hot. From 20 MHz up the model reads up to 20 dB below the transistors, so it is used for the fundamental only. Nothing appears at the clock frequency itself. ngspice's devices are silent in transient, so these runs have no noise floor, and a noise figure could only be an estimate from a .noise analysis, which was not run.
+
+## 8 Curves
+
+The curves below come from the runs named in sections 5 to 7. Each picture names the script that generated it and its runs.
+
+![VOUT against load](plots/vout_load.png)
+
+![Efficiency against load](plots/efficiency_load.png)
+
+![Start-up from 0 V at 1.7 V and 0.5 mA](plots/startup.png)
+
+![Die VDD of Kordo and of the conventional doubler over one clock cycle](plots/die_vdd.png)
+
+![Load steps, model](plots/load_step.png)
+
+![Output spectrum at 0.5 mA, model with the transistors' harmonics](plots/spectrum.png)
+
+## 9 Reliability
+
+Every gate-source and gate-drain voltage stays at or below 5.18 V at 2.5 V at the three corners (section 4), and at or below 5.04 V at the crossings (doc/notes/crossings.md), against the 5.5 V rating of the g5v0d10v5 devices. The pump nodes reach 5.01 V at most.
+
+Each p+ drain in the VOUT well is the emitter of a vertical PNP into the substrate. With the kit's pnp_05v5 placed at each of them (doc/notes/substrate.md, `make substrate` on commits ca7c8e4 and 98fd90c, every block as a schematic), the table gives the substrate charge of a start-up at 1.7 V and 0.5 mA and of steady operation at 2 mA.
+
+| Case | Corner | Substrate charge | Lowest pump voltage |
+|------|--------|-----------------:|--------------------:|
+| start-up, whole | tt | 1.20 nC | -0.38 V |
+| start-up, whole | ss_cold | 1.39 nC | -0.45 V |
+| start-up, first clock edge | tt | 194 pC | |
+| steady, 0.5 mA, 1.7 V, per edge | tt | 0.70 pC | |
+| steady, 2 mA, 2.5 V, per edge | tt | 5.9 pC | 2.23 V |
+| steady, 2 mA, 1.7 V, per edge (VOUT collapsed) | tt | 111 pC | -0.15 V |
+
+The figures count the PNP collector current alone. The PMOS models keep their own drain diodes, which share the forward current, so the real substrate charge may be up to twice the printed one. Most of the start-up charge flows in the first clock edges, while the pump nodes precharge VOUT through the drain-to-well diodes. The start-up charge is above the 1 nC that the design review allows, so switching the transfer wells to the higher of pump node and VOUT is needed. A schematic trial of that switching (`make substrate-wells`) halves the printed charge, to 0.65 nC at tt and 0.68 nC at ss_cold. The change to the drawn transfer stage has not been made, and it is listed as open (section 11). The VSS p+ ring around the VOUT well and the VDD n-well ring between it and every NMOS collect the substrate current in the meantime.
+
+## 10 Area and layout
+
+The level shifter, booster and transfer stage are drawn by layout/core.tcl, with common-centroid gate resistors, and each passes DRC and LVS alone. The table gives the drawn areas and an estimate for the parts not drawn.
+
+| Part | Area | Basis |
+|------|-----:|-------|
+| level shifter (one of two) | 442.9 um2 | drawn |
+| booster | 1035.5 um2 | drawn |
+| transfer stage | 2846.6 um2 | drawn |
+| drawn core, one cell each | 4325 um2 | drawn |
+| second level shifter | 443 um2 | drawn cell, repeated |
+| flying capacitors, 2 x 165 MIM units of 30 um x 30 um at a 31 um pitch | 317,000 um2 | estimate |
+| plate drivers and non-overlap generator | about 6,000 um2 | estimate |
+| whole macro, wiring included | about 0.33 mm2 | estimate |
+
+The flying capacitors take about 96 % of the macro. The 500 pF output capacitor and the 100 pF of die decoupling are outside it. The picture shows the three drawn cells.
+
+![Drawn core: level shifter, booster, transfer stage](plots/core_layout.png)
+
+## 11 Verification status
+
+signoff/pending lists every row not yet met and every part not yet built, each with its figure and reason, and CI prints it. At this release it holds the following items.
+
+| Item | Figure | Target |
+|------|--------|--------|
+| substrate_wells | 1.20 nC (tt) and 1.39 nC (ss_cold) of substrate charge per start-up; 0.65 nC and 0.68 nC in a schematic trial of switched wells | at most 1 nC, with the transfer wells switched in the drawn stage |
+| fairness_ratio | 0.90 against the conventional doubler's lowest in-window bounce | at most 0.6 |
+| crossing_plate_lead | 1.13 ns at fs and -40 C, 2.5 V | at least 1.2 ns |
+| crossing_back_conduction | 2.39 pC at ff_hot, 0.5 mA; 3.94 pC at no load | at most 2 pC |
+| crossing_booster_ron | 64.5 ohm at fs, 27 C, 1.7 V | at most 55 ohm |
+| crossing_not_run | block benches at fs and -40 C, bounce at the crossings, mismatch at the crossings | to be run |
+| plate_ramp | 2.2 ns to 3.1 ns | 4 ns to 6 ns (plan) |
+| plate_rise_end | 14.7 ns at ss_cold, 1.7 V | within 10 ns (plan) |
+| model_records | load steps and spectrum not compared with transistors; harmonics above 20 MHz up to 20 dB low | compared |
+
+The corners were crossed outside CI at ss 85 C, ff -40 C, ff 85 C at 1.7 V, sf, fs and with the passive corners swapped (doc/notes/crossings.md). Every row of the specification holds there, with VOUT of 3.150 V at ss and 85 C as the lowest. Three planted faults are caught by `signoff run`: a flying capacitor at half its size (the vout row, at ss_cold), the left turn-off PMOS wired across its gate resistor in the layout and schematic alike (the reverse_charge row, 23 pC to 28 pC per edge), and a gate-resistor segment shorted by metal in the layout (LVS of the transfer stage). The macro holds no synthesised logic, so no logic bench or logic fault applies.
