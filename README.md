@@ -34,7 +34,7 @@ The macro has four pins, listed below.
 
 The datasheet, doc/datasheet.md, gives every figure at each corner with its source and run, the load curves, the comparison with the conventional doubler, the real-number model's records and the area. This section sums it up.
 
-The table below gives each row of the specification with its worst figure over the corners it names, from `signoff run signoff/kordo.toml` on commit a174e81. In that run the level shifter, booster and transfer stage are simulated from their extracted layouts (capacitance only), and the non-overlap generator, the plate drivers, the flying capacitors and the wires between blocks are schematics with junction areas and estimated loads. Signoff therefore calls every figure a schematic one; it is extracted for the three drawn blocks and schematic for the rest.
+The table below gives each row of the specification with its worst figure over the corners it names, from `signoff run signoff/kordo.toml` on commit a174e81, and the same figures again in CI on commit 7dd0f49. In those runs the level shifter, booster and transfer stage are simulated from their extracted layouts (capacitance only), and the non-overlap generator, the plate drivers, the flying capacitors and the wires between blocks are schematics with junction areas and estimated loads. Signoff therefore calls every figure a schematic one; it is extracted for the three drawn blocks and schematic for the rest.
 
 | Row | Figure | Limit | Corners | Status |
 |-----|-------:|------:|---------|--------|
@@ -47,7 +47,7 @@ The table below gives each row of the specification with its worst figure over t
 | bounce_ratio | 0.450 | at most 0.6 | tt, VDD 2.5 V, 0.5 mA | met |
 | bounce_ratio_corners (stretch) | 0.467 (ff_hot) | at most 0.6 | all three | met |
 | bounce_ratio_mismatch (stretch) | 0.457 (sample 2 of 8) | at most 0.6 | tt, eight fixed seeds | met |
-| model_agreement | 1.08 % (ss_cold) | at most 3 % | all three, corner supply, 0.5 mA | met (model bench, commit f2d6b0d) |
+| model_agreement | 1.08 % (ss_cold) | at most 3 % | all three, corner supply, 0.5 mA | met |
 
 The project adds rows of its own, from the design review, listed below.
 
@@ -82,7 +82,7 @@ On a fresh machine two commands do all the set-up and work. Each installs tclsh 
 | `make`       | main job: the start-up and steady benches at the typical corner, printing their figures and rows; it exits non-zero when a row at tt is missed |
 | `make check` | the tests of the project's own measurements and the layout, then `signoff run` on signoff/kordo.toml and on each drawn block's configuration, over every corner; this is the test command that CI runs |
 
-`bash .ci/run` on a clean clone with an empty HOME took 642 s on eight cores (commit 98be5e8, whose circuits are those of a174e81), of which the kordo spec check took 590 s; it ended SIGNOFF OPEN for kordo and SIGNOFF PASS for each drawn block.
+`bash .ci/run` on a clean clone with an empty HOME took 957 s on eight cores (commit 7dd0f49), of which the kordo spec check, with the model bench, took 707 s and its two planted faults 184 s. It ended SIGNOFF PASS for kordo and for each drawn block, and every planted fault was caught.
 
 Other targets are listed below. The records run outside CI, and their results are kept in the notes under doc/notes and in the datasheet.
 

@@ -50,7 +50,7 @@ The signed-off corners are tt (tt, 2.1 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high
 
 ## 4 Electrical characteristics
 
-Every figure in this section comes from `signoff run signoff/kordo.toml` on commit a174e81, whose circuits are those of the present release, unless a column says otherwise. In that run the level shifter, booster and transfer stage are simulated from their extracted layouts (capacitance only), and the non-overlap generator, the plate drivers, the flying capacitors and the wires between blocks are schematics with junction areas and estimated loads. The source column reads "extracted core" for such runs, and sign-off itself calls them schematic figures because the plate drivers and the non-overlap generator are not drawn. The table gives the specification's rows (Kordo specification, section 6) at each signed-off corner.
+Every figure in this section comes from `signoff run signoff/kordo.toml` on commit a174e81, whose circuits are those of the present release, unless a column says otherwise. The CI run of commit 7dd0f49 gave the same figures to the printed digit and the model row beside them. In those runs the level shifter, booster and transfer stage are simulated from their extracted layouts (capacitance only), and the non-overlap generator, the plate drivers, the flying capacitors and the wires between blocks are schematics with junction areas and estimated loads. The source column reads "extracted core" for such runs, and sign-off itself calls them schematic figures because the plate drivers and the non-overlap generator are not drawn. The table gives the specification's rows (Kordo specification, section 6) at each signed-off corner.
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Source |
 |-----------|------------|------:|---:|--------:|-------:|--------|
@@ -61,7 +61,7 @@ Every figure in this section comes from `signoff run signoff/kordo.toml` on comm
 | Efficiency | VDD 2.5 V, 0.5 mA | at least 60 % (tt) | 74.1 % | 74.6 % | 73.2 % | extracted core |
 | Bounce ratio, windowed | VDD 2.5 V, 0.5 mA | at most 0.6 (tt; stretch elsewhere) | 0.450 | 0.450 | 0.467 | extracted core |
 | Bounce ratio, eight mismatch samples | VDD 2.5 V, 0.5 mA, tt | at most 0.6 (stretch) | 0.446 to 0.457 | | | extracted core |
-| Model VOUT against the transistors | corner supply, 0.5 mA | at most 3 % | 0.035 % | 1.077 % | 0.012 % | model and extracted, `signoff sim signoff/kordo.toml model` on commit f2d6b0d |
+| Model VOUT against the transistors | corner supply, 0.5 mA | at most 3 % | 0.035 % | 1.077 % | 0.012 % | model against extracted core, CI run of commit 7dd0f49 |
 
 The project holds three more rows of its own, from the design review, which the table below gives at the same corners.
 
@@ -211,4 +211,4 @@ signoff/pending lists every row not yet met and every part not yet built, each w
 | plate_rise_end | 14.7 ns at ss_cold, 1.7 V | within 10 ns (plan) |
 | model_records | load steps and spectrum not compared with transistors; harmonics above 20 MHz up to 20 dB low | compared |
 
-The corners were crossed outside CI at ss 85 C, ff -40 C, ff 85 C at 1.7 V, sf, fs and with the passive corners swapped (doc/notes/crossings.md). Every row of the specification holds there, with VOUT of 3.150 V at ss and 85 C as the lowest. Three planted faults are caught by `signoff run`: a flying capacitor at half its size (the vout row, at ss_cold), the left turn-off PMOS wired across its gate resistor in the layout and schematic alike (the reverse_charge row, 23 pC to 28 pC per edge), and a gate-resistor segment shorted by metal in the layout (LVS of the transfer stage). The macro holds no synthesised logic, so no logic bench or logic fault applies.
+The corners were crossed outside CI at ss 85 C, ff -40 C, ff 85 C at 1.7 V, sf, fs and with the passive corners swapped (doc/notes/crossings.md). Every row of the specification holds there, with VOUT of 3.150 V at ss and 85 C as the lowest. Three planted faults are caught by `signoff run` (CI run of commit 7dd0f49): a flying capacitor at half its size (the vout row, 3.084 V at ss_cold; the same patch raises the model's R_out at tt from 322 ohm to 430 ohm and its ripple at 1 mA from 90 mV to 140 mV, from `signoff sim signoff/kordo.toml model --corner tt` on a patched copy of commit 7dd0f49), the left turn-off PMOS wired across its gate resistor in the layout and schematic alike (the reverse_charge row, 23 pC to 28 pC per edge), and a gate-resistor segment shorted by metal in the layout (LVS of the transfer stage). The macro holds no synthesised logic, so no logic bench or logic fault applies.
