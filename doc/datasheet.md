@@ -127,7 +127,7 @@ The shared plate driver could suit Kordo and not the conventional doubler. The c
 | lowest whole-cycle figure | 20.9 mV | 0.97 |
 | lowest windowed figure (peak at 11.8 ns, after the window) | 11.6 mV | 1.75 |
 
-Against a conventional doubler whose plate driver is tuned for it, Kordo's bounce advantage is therefore small. The specification's bounce row compares the two netlists with the same driver, and it is met. The lower bounce ratio against the conventional doubler's best is not met and is listed as open (section 11). The idle-current and efficiency advantage is not affected by the sweep, since it comes from the removal of shoot-through.
+Against a conventional doubler whose plate driver is tuned for it, Kordo's bounce advantage is therefore small. The specification's bounce row compares the two netlists with the same driver, and it is met. The lower bounce ratio against the conventional doubler's best is not met and is listed as open (section 11). The sweep measured the bounce only, so the conventional doubler's idle current and efficiency with a driver tuned for it are not known.
 
 ## 7 Real-number model
 
