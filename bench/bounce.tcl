@@ -16,51 +16,6 @@ set window   1e-6
 set after    10e-9
 
 # ------------------------------------------------------------------
-# Bounce of one netlist
-# ------------------------------------------------------------------
-# Returns {windowed whole-cycle peak-time} in volts and seconds. Each
-# cycle runs from one rising clock edge to the next, and its mean is the
-# time average of VDD over it.
-proc bounce {time clock supply} {
-    global window after
-    set edges [waveform::edges $time $clock]
-    set rising {}
-    foreach {at direction} $edges {
-        if {$direction > 0} { lappend rising $at }
-    }
-    set start [expr {[lindex $time end] - $window}]
-    set worst 0.0
-    set worst_cycle -1.0
-    set peak_after 0.0
-    set cycles 0
-    for {set i 0} {$i < [llength $rising] - 1} {incr i} {
-        set begin [lindex $rising $i]
-        set end [lindex $rising [expr {$i + 1}]]
-        if {$begin < $start - 1e-12} continue
-        incr cycles
-        set mean [expr {[waveform::integral $time $supply $begin $end] / ($end - $begin)}]
-        lassign [waveform::peak $time $supply $begin $end $mean] deviation at
-        if {$deviation > $worst_cycle} {
-            set worst_cycle $deviation
-            set last $begin
-            foreach {edge direction} $edges {
-                if {$edge <= $at} { set last $edge }
-            }
-            set peak_after [expr {$at - $last}]
-        }
-        foreach {at direction} $edges {
-            if {$at < $begin || $at >= $end} continue
-            lassign [waveform::extremes $time $supply $at [expr {$at + $after}]] low high
-            set worst [expr {max($worst, $high - $mean, $mean - $low)}]
-        }
-    }
-    if {$cycles == 0} {
-        waveform::fail "no whole clock cycle in the last microsecond"
-    }
-    return [list $worst $worst_cycle $peak_after]
-}
-
-# ------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------
 if {[llength $argv] != 1} {
@@ -68,12 +23,13 @@ if {[llength $argv] != 1} {
 }
 set columns [waveform::read [lindex $argv 0]]
 set time [dict get $columns time]
+set start [expr {[lindex $time end] - $window}]
 foreach {name clock supply} {kordo v(clkk) v(vddk) conventional v(clkc) v(vddc)} {
-    set result($name) [bounce $time [waveform::column $columns $clock] \
-                           [waveform::column $columns $supply]]
+    set result($name) [waveform::bounce $time [waveform::column $columns $clock] \
+                           [waveform::column $columns $supply] $start $after]
 }
-lassign $result(kordo) kordo kordo_cycle kordo_peak
-lassign $result(conventional) conventional conventional_cycle conventional_peak
+lassign $result(kordo) kordo - kordo_cycle kordo_peak
+lassign $result(conventional) conventional - conventional_cycle conventional_peak
 if {$conventional <= 0 || $conventional_cycle <= 0} {
     waveform::fail "the conventional netlist shows no bounce"
 }

@@ -174,3 +174,46 @@ proc waveform::peak {time signal from to level} {
     }
     return [list $worst $when]
 }
+
+# Die supply bounce over the whole clock cycles (rising edge to rising
+# edge) that start at or after a time. Each cycle's mean is the time
+# average of the supply over it. Returns {windowed windowed_after
+# cycle cycle_after}: the largest deviation from the cycle mean within
+# a window after any clock edge and the time of that peak after its
+# edge, then the largest deviation anywhere in a cycle and the time of
+# that peak after the clock edge before it.
+proc waveform::bounce {time clock supply from {after 10e-9}} {
+    set edges [edges $time $clock]
+    set rising {}
+    foreach {at direction} $edges {
+        if {$direction > 0 && $at >= $from - 1e-12} { lappend rising $at }
+    }
+    if {[llength $rising] < 2} {
+        fail "no whole clock cycle after $from s"
+    }
+    set worst -1.0
+    set worst_after 0.0
+    set worst_cycle -1.0
+    set cycle_after 0.0
+    foreach begin [lrange $rising 0 end-1] end [lrange $rising 1 end] {
+        set mean [expr {[integral $time $supply $begin $end] / ($end - $begin)}]
+        lassign [peak $time $supply $begin $end $mean] deviation at
+        if {$deviation > $worst_cycle} {
+            set worst_cycle $deviation
+            set last $begin
+            foreach {edge direction} $edges {
+                if {$edge <= $at} { set last $edge }
+            }
+            set cycle_after [expr {$at - $last}]
+        }
+        foreach {edge direction} $edges {
+            if {$edge < $begin - 1e-12 || $edge >= $end - 1e-12} continue
+            lassign [peak $time $supply $edge [expr {$edge + $after}] $mean] deviation at
+            if {$deviation > $worst} {
+                set worst $deviation
+                set worst_after [expr {$at - $edge}]
+            }
+        }
+    }
+    return [list $worst $worst_after $worst_cycle $cycle_after]
+}

@@ -49,10 +49,7 @@ set commit [exec git rev-parse --short HEAD]
 set rows {}
 set status 0
 foreach corner $argv {
-    set parameters [file join $out $corner.param]
-    if {![file exists $parameters]} {
-        waveform::fail "no $parameters; run the model bench at $corner first (make model)"
-    }
+    set parameters [model::parameters $out $corner]
     set table [file join $out load_step_$corner.txt]
     if {[catch {
         model::run $parameters [file join $out build] $schedule $stop $table 0 $every 1.0
@@ -102,23 +99,11 @@ foreach corner $argv {
 # ------------------------------------------------------------------
 # Record
 # ------------------------------------------------------------------
-set record [file join $out loadstep.md]
-set handle [open $record w]
-puts $handle "Load steps of the model, `make loadstep`, commit $commit."
-puts $handle ""
-puts $handle "| Corner | Step (mA) | VOUT before (V) | VOUT after (V) | V_oc - R_out I (V) | Excursion (mV) | Settling to 1 mV (us) |"
-puts $handle "|--------|-----------|----------------:|---------------:|-------------------:|---------------:|----------------------:|"
-foreach row $rows {
-    if {[lindex $row 1] eq "failed"} {
-        puts $handle "| [lindex $row 0] | failed: [lindex $row 2] | | | | | |"
-    } else {
-        puts $handle "| [join $row { | }] |"
-    }
-}
-close $handle
-set handle [open $record]
-puts [read $handle]
-close $handle
+model::write_record [file join $out loadstep.md] \
+    [list "Load steps of the model, `make loadstep`, commit $commit."] \
+    "| Corner | Step (mA) | VOUT before (V) | VOUT after (V) | V_oc - R_out I (V) | Excursion (mV) | Settling to 1 mV (us) |" \
+    "|--------|-----------|----------------:|---------------:|-------------------:|---------------:|----------------------:|" \
+    $rows
 
 # ------------------------------------------------------------------
 # Plot

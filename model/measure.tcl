@@ -90,29 +90,7 @@ proc measure::cycle_mean {time signal clock from to} {
 proc measure::bounce {time supply clock from {after 10e-9}} {
     lassign [window $time [expr {$from - 1e-9}] [lindex $time end] $supply $clock] \
         time supply clock
-    set edges [waveform::edges $time $clock]
-    set starts {}
-    foreach {at direction} $edges {
-        if {$direction > 0 && $at >= $from - 1e-12} { lappend starts $at }
-    }
-    if {[llength $starts] < 2} {
-        waveform::fail "no whole clock cycle after $from s"
-    }
-    set worst -1.0
-    set when 0.0
-    foreach begin [lrange $starts 0 end-1] end [lrange $starts 1 end] {
-        set mean [expr {[waveform::integral $time $supply $begin $end] / ($end - $begin)}]
-        foreach {at direction} $edges {
-            if {$at < $begin - 1e-12 || $at >= $end - 1e-12} continue
-            lassign [waveform::peak $time $supply $at [expr {$at + $after}] $mean] \
-                deviation peak
-            if {$deviation > $worst} {
-                set worst $deviation
-                set when [expr {$peak - $at}]
-            }
-        }
-    }
-    return [list $worst $when]
+    return [lrange [waveform::bounce $time $clock $supply $from $after] 0 1]
 }
 
 # ------------------------------------------------------------------

@@ -40,3 +40,35 @@ proc model::run {parameters folder schedule stop table from {every 0.25e-9} {ste
     }
     return $output
 }
+
+# The parameter file that the model bench left for a corner
+proc model::parameters {folder corner} {
+    set path [file join $folder $corner.param]
+    if {![file exists $path]} {
+        waveform::fail "no $path; run the model bench at $corner first (make model)"
+    }
+    return $path
+}
+
+# Writes a Markdown record (heading lines, a table header and rule, and
+# one row a corner) and prints it. A row {CORNER failed MESSAGE} keeps
+# its place in the table with the message.
+proc model::write_record {path heading header rule rows} {
+    set columns [expr {[llength [split $header |]] - 2}]
+    set handle [open $path w]
+    foreach line $heading { puts $handle $line }
+    puts $handle ""
+    puts $handle $header
+    puts $handle $rule
+    foreach row $rows {
+        if {[lindex $row 1] eq "failed"} {
+            set row [list [lindex $row 0] "failed: [lindex $row 2]"]
+            while {[llength $row] < $columns} { lappend row "" }
+        }
+        puts $handle "| [join $row { | }] |"
+    }
+    close $handle
+    set handle [open $path]
+    puts [read $handle]
+    close $handle
+}

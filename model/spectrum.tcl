@@ -45,10 +45,7 @@ set rows {}
 set plots {}
 set points {}
 foreach corner $argv {
-    set parameters [file join $out $corner.param]
-    if {![file exists $parameters]} {
-        waveform::fail "no $parameters; run the model bench at $corner first (make model)"
-    }
+    set parameters [model::parameters $out $corner]
     set table [file join $out spectrum_$corner.txt]
     set stop [expr {$start + $count * $interval + 10e-9}]
     if {[catch {
@@ -107,30 +104,16 @@ foreach corner $argv {
 # ------------------------------------------------------------------
 # Record
 # ------------------------------------------------------------------
-set record [file join $out spectrum.md]
-set handle [open $record w]
-puts $handle "VOUT spectrum at 0.5 mA, `make spectrum`, commit $commit, in dBV (RMS)."
-puts $handle "Model figures first, transistor figures in parentheses from the 0.5 mA run of the model bench."
-puts $handle ""
 set header "| Corner | 5 MHz |"
 set rule "|--------|------:|"
 for {set n 1} {$n <= $harmonics} {incr n} {
     append header " [expr {10 * $n}] MHz |"
     append rule "------:|"
 }
-puts $handle $header
-puts $handle $rule
-foreach row $rows {
-    if {[lindex $row 1] eq "failed"} {
-        puts $handle "| [lindex $row 0] | failed: [lindex $row 2] |"
-    } else {
-        puts $handle "| [join $row { | }] |"
-    }
-}
-close $handle
-set handle [open $record]
-puts [read $handle]
-close $handle
+model::write_record [file join $out spectrum.md] [list \
+    "VOUT spectrum at 0.5 mA, `make spectrum`, commit $commit, in dBV (RMS)." \
+    "Model figures first, transistor figures in parentheses from the 0.5 mA run of the model bench."] \
+    $header $rule $rows
 
 # ------------------------------------------------------------------
 # Plot

@@ -7,6 +7,7 @@
 # Figures the deck prints as "name = number" are echoed to stdout.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts kit.tcl]
 
 # ------------------------------------------------------------------
 # Corners
@@ -48,33 +49,18 @@ if {![file exists $deck]} {
     puts stderr "blockbench: no deck $deck"
     exit 2
 }
-if {![info exists ::env(PDK_ROOT)]} {
-    puts stderr "blockbench: PDK_ROOT is not set"
-    exit 2
-}
 
 # ------------------------------------------------------------------
 # Header with the kit's models at this corner
 # ------------------------------------------------------------------
-set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-set resname [dict get {nom typical high high low low} $res]
-set capname [dict get {nom typical high high low low} $cap]
-set lines [list "* $bench at $corner" \
-    ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
-    ".param process_mc_factor=1" ".param mismatch_factor=1"]
-foreach file [list continuous/parameters_fet_$process.spice \
-                  continuous/parameters_res_$res.spice \
-                  continuous/parameters_cap_$cap.spice \
-                  continuous/models_global.spice continuous/models_fet.spice \
-                  continuous/models_bjt.spice continuous/models_diodes.spice \
-                  continuous/models_resistors.spice continuous/models_capacitors.spice \
-                  corners/$process.spice corners/$process/specialized_cells.spice \
-                  rescap/res_${resname}__cap_${capname}.spice \
-                  rescap/res_${resname}__cap_${capname}__lin.spice] {
-    lappend lines ".include [file join $kit $file]"
+if {[catch {kit::header $process $temp $res $cap} header]} {
+    puts stderr "blockbench: $header"
+    exit 2
 }
+set lines [list "* $bench at $corner" {*}$header]
+
 # ngspice keeps the last .param of a name, so the overrides follow the deck
-lappend lines ".temp $temp" ".param vdd=$vdd" ".include $deck"
+lappend lines ".param vdd=$vdd" ".include $deck"
 foreach pair $overrides {
     lassign [split $pair =] key value
     if {$value eq ""} usage
@@ -82,29 +68,13 @@ foreach pair $overrides {
 }
 lappend lines ".end"
 
-set dir [file join $root build blocks $bench $corner]
-file mkdir $dir
-set handle [open [file join $dir run.sp] w]
-puts $handle [join $lines \n]
-close $handle
-
 # ------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------
-cd $dir
-set spiceinit [open .spiceinit w]
-puts $spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
-close $spiceinit
-if {[catch {exec ngspice -b run.sp > run.log 2>@1} message]} {
-    puts stderr "blockbench: ngspice failed in $dir: $message"
-    exit 1
-}
-set log [open run.log]
-set text [read $log]
-close $log
-# gmin and source stepping report "failed" as warnings, which are not errors
-if {[regexp -line -nocase {^\s*error.*$|^.*(simulation interrupted|failed!|timestep too small).*$} $text line]} {
-    puts stderr "blockbench: $line (see $dir/run.log)"
+set dir [file join $root build blocks $bench $corner]
+lassign [kit::run $dir $lines] status text
+if {$status ne "ok"} {
+    puts stderr "blockbench: $text"
     exit 1
 }
 foreach line [split $text \n] {

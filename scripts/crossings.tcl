@@ -155,10 +155,7 @@ if {"table" in $parts} {
         lappend lines "# block benches: not run"
     }
 
-    set handle [open [file join $out table.txt] w]
-    puts $handle [join $lines \n]
-    close $handle
-    puts [join $lines \n]
+    records::write_table [file join $out table.txt] $lines
 
     # a case with no figure is a failure, not a blank
     if {[llength [lsearch -all $lines "* missing*"]] > 0} {

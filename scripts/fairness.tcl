@@ -150,7 +150,4 @@ if {$product ne ""} {
 } else {
     lappend lines "no product point (1,none) in this sweep, so no ratio"
 }
-set handle [open [file join $out table.txt] w]
-puts $handle [join $lines \n]
-close $handle
-puts [join $lines \n]
+records::write_table [file join $out table.txt] $lines

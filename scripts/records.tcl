@@ -2,6 +2,8 @@
 # records.tcl  Shared helpers for the records run outside CI
 # ------------------------------------------------------------------
 
+source [file join [file dirname [info script]] kit.tcl]
+
 namespace eval records {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -21,7 +23,6 @@ proc records::fail {message} {
 # ------------------------------------------------------------------
 # Kit header at one corner
 # ------------------------------------------------------------------
-# The same files, in the same order, as the block benches take.
 proc records::header {corner} {
     variable corners
     set found 0
@@ -29,26 +30,7 @@ proc records::header {corner} {
         if {$name eq $corner} { set found 1; break }
     }
     if {!$found} { fail "unknown corner '$corner'" }
-    if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
-    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-    if {![file isdirectory $kit]} { fail "no sky130A kit under $::env(PDK_ROOT)" }
-
-    set resname [dict get {nom typical high high low low} $res]
-    set capname [dict get {nom typical high high low low} $cap]
-    set lines [list ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" \
-        ".param corner_factor=1" ".param process_mc_factor=1" ".param mismatch_factor=1"]
-    foreach file [list continuous/parameters_fet_$process.spice \
-                      continuous/parameters_res_$res.spice \
-                      continuous/parameters_cap_$cap.spice \
-                      continuous/models_global.spice continuous/models_fet.spice \
-                      continuous/models_bjt.spice continuous/models_diodes.spice \
-                      continuous/models_resistors.spice continuous/models_capacitors.spice \
-                      corners/$process.spice corners/$process/specialized_cells.spice \
-                      rescap/res_${resname}__cap_${capname}.spice \
-                      rescap/res_${resname}__cap_${capname}__lin.spice] {
-        lappend lines ".include [file join $kit $file]"
-    }
-    lappend lines ".temp $temp"
+    if {[catch {kit::header $process $temp $res $cap} lines]} { fail $lines }
     return $lines
 }
 
@@ -65,7 +47,6 @@ proc records::run {dir corner cells deck params} {
 
 # As run, but returns {ok LOG} or {failed MESSAGE} instead of stopping.
 proc records::attempt {dir corner cells deck params} {
-    file mkdir $dir
     set lines [list "* [file rootname [file tail $deck]] at $corner"]
     lappend lines {*}[header $corner]
     foreach cell $cells {
@@ -77,24 +58,7 @@ proc records::attempt {dir corner cells deck params} {
         lappend lines ".param $key=$value"
     }
     lappend lines ".end"
-    set handle [open [file join $dir run.sp] w]
-    puts $handle [join $lines \n]
-    close $handle
-
-    set spiceinit [open [file join $dir .spiceinit] w]
-    puts $spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
-    close $spiceinit
-
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
-    cd $here
-    set log [read_file [file join $dir run.log]]
-    if {[regexp -line -nocase {^\s*error.*$|^.*(simulation interrupted|failed!|timestep too small).*$} $log line]} {
-        return [list failed "$line (see $dir/run.log)"]
-    }
-    if {$status} { return [list failed "ngspice failed in $dir: $message"] }
-    return [list ok $log]
+    return [kit::run $dir $lines]
 }
 
 proc records::read_file {path} {
@@ -133,4 +97,12 @@ proc records::commit {} {
         append hash "+"
     }
     return $hash
+}
+
+# Writes the lines of a table and prints them
+proc records::write_table {path lines} {
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    puts [join $lines \n]
 }

@@ -123,10 +123,7 @@ foreach corner $onset_corners {
 }
 
 file mkdir $out
-set handle [open [file join $out table_[join $parts _].txt] w]
-puts $handle [join $lines \n]
-close $handle
-puts [join $lines \n]
+records::write_table [file join $out table_[join $parts _].txt] $lines
 if {$unsettled > 0} {
     records::fail "$unsettled runs did not settle (see the table)"
 }
