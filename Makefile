@@ -23,8 +23,9 @@ tools:
 	@test -d "$$PDK_ROOT/sky130A" || { echo "error: PDK_ROOT does not hold sky130A" >&2; exit 1; }
 
 # Both benches always run. signoff sim exits non-zero when a row is missed,
-# so this target does too until every typical row is met.
-typical: tools
+# so this target does too until every typical row is met. The drawn blocks
+# are simulated from their extracted layouts, so they are drawn first.
+typical: tools layout
 	@status=0; \
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt || status=1; \
 	$(SIGNOFF) sim $(CONFIG) steady --corner tt || status=1; \

@@ -45,17 +45,20 @@ BLOADC  VOUTC  0     I = {iload} * min(max(V(VOUTC), 0), 1)
 .save V(CLKK) V(VDDK) V(VOUTK) V(XK.PLATEL) V(XK.PLATER)
 .save V(CLKC) V(VDDC) V(VOUTC) V(XC.PLATEL) V(XC.PLATER)
 
+* The pumped state settles within about 1 us, so the last of three
+* microseconds is measured. A 0.1 ns step moved no figure at tt by more
+* than 0.4 % against 0.05 ns.
 .option method=gear maxord=2
-.tran 0.05n 4u 0 0.05n
+.tran 0.1n 3u 0 0.1n
 
 .control
 run
 
 * settling of both netlists
-meas tran vk_early avg V(VOUTK) from=2u to=3u
-meas tran vk_late  avg V(VOUTK) from=3u to=4u
-meas tran vc_early avg V(VOUTC) from=2u to=3u
-meas tran vc_late  avg V(VOUTC) from=3u to=4u
+meas tran vk_early avg V(VOUTK) from=1u to=2u
+meas tran vk_late  avg V(VOUTK) from=2u to=3u
+meas tran vc_early avg V(VOUTC) from=1u to=2u
+meas tran vc_late  avg V(VOUTC) from=2u to=3u
 let drift_mv = max(abs(vk_late - vk_early), abs(vc_late - vc_early)) * 1e3
 echo "vout_drift_mv = $&drift_mv"
 if drift_mv > 2
@@ -65,10 +68,10 @@ end
 
 * plate lead of both netlists, positive while the falling plate leads
 let mid = $&vdd / 2
-meas tran krise when V(XK.PLATEL)=$&mid rise=1 from=3u
-meas tran kfall when V(XK.PLATER)=$&mid fall=1 from=3u
-meas tran crise when V(XC.PLATEL)=$&mid rise=1 from=3u
-meas tran cfall when V(XC.PLATER)=$&mid fall=1 from=3u
+meas tran krise when V(XK.PLATEL)=$&mid rise=1 from=2u
+meas tran kfall when V(XK.PLATER)=$&mid fall=1 from=2u
+meas tran crise when V(XC.PLATEL)=$&mid rise=1 from=2u
+meas tran cfall when V(XC.PLATER)=$&mid fall=1 from=2u
 let lead_ns = (krise - kfall) * 1e9
 let lead_conventional_ns = (crise - cfall) * 1e9
 echo "lead_ns = $&lead_ns"

@@ -28,8 +28,10 @@ XOUTCAP VOUT   VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=275
 * sinks iload above 1 V and falls linearly to zero at 0 V
 BLOAD   VOUT   VSS  I = {iload} * min(max(V(VOUT,VSS), 0), 1)
 
+* A 0.2 ns step moved VOUT by 0.04 mV and t_start by 1 ns at ss_cold
+* against 0.1 ns.
 .option method=gear maxord=2
-.tran 0.1n 13u 0 0.1n
+.tran 0.2n 13u 0 0.2n
 .save V(VOUT)
 
 .control
