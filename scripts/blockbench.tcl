@@ -23,6 +23,7 @@ set corners {
     sf          sf  2.1   27  nom  nom
     fs          fs  2.1   27  nom  nom
     sf_cold     sf  1.7  -40  nom  nom
+    fs_cold     fs  1.7  -40  nom  nom
     ss_cold_lr  ss  1.7  -40  low  high
     ff_hot_hr   ff  2.5   85  high low
 }
