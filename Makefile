@@ -133,8 +133,9 @@ curves-plot:
 # leaves its table under build/records.
 .PHONY: crossings fairness substrate substrate-wells
 
+# CROSSINGS takes a subset, for example CROSSINGS="--only bounce --corners fs".
 crossings: tools layout
-	tclsh scripts/crossings.tcl
+	tclsh scripts/crossings.tcl $(CROSSINGS)
 
 fairness: tools
 	tclsh scripts/fairness.tcl

@@ -106,3 +106,94 @@ proc records::write_table {path lines} {
     close $handle
     puts [join $lines \n]
 }
+
+# ------------------------------------------------------------------
+# Runs of signoff sim
+# ------------------------------------------------------------------
+# signoff sim prints one line for each bench and point, "LABEL: SUMMARY",
+# and one for all the mismatch samples of a point, whose label ends in
+# "mismatch". A summary lists "name=value" items, and anything else is
+# the reason a run failed. Returns that reason, or "" for a good run.
+proc records::sim_fault {text label} {
+    set item {\w+=(none|[^,\s]+(\(sigma [^,)]+\))?)}
+    foreach line [split $text \n] {
+        if {[string first "$label: " $line] != 0} continue
+        set summary [string range $line [string length "$label: "] end]
+        if {[regexp "^$item\(, $item\)*( and \\d+ more)?\$" $summary]} { return "" }
+        if {$summary eq ""} { return "signoff sim printed nothing for $label" }
+        return $summary
+    }
+    return "signoff sim printed no line for $label"
+}
+
+# Figures of one run folder, from the deck's log and its post script.
+# ngspice prints a measure with its window after the value, so vout is
+# taken from the vout_late measure.
+proc records::run_figures {dir} {
+    set found {}
+    foreach file {run.log post.log} {
+        set path [file join $dir $file]
+        if {![file exists $path]} continue
+        set text [read_file $path]
+        set found [dict merge $found [figures $text]]
+        if {[regexp -line {^vout_late\s*=\s*([-+0-9.eE]+)} $text -> value]} {
+            dict set found vout $value
+        }
+    }
+    return $found
+}
+
+# A finite decimal number, as ngspice and the measurements print them
+proc records::is_number {value} {
+    expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+          && abs($value) < Inf}
+}
+
+# Values of the named figures in order. Raises an error that names every
+# figure that is absent or not a number.
+proc records::values {figures names} {
+    set values {}
+    set absent {}
+    foreach name $names {
+        if {[dict exists $figures $name] && [is_number [dict get $figures $name]]} {
+            lappend values [dict get $figures $name]
+        } else {
+            lappend absent $name
+        }
+    }
+    if {[llength $absent] > 0} { error "no figure [join $absent {, }]" }
+    return $values
+}
+
+# Figures that blockbench.tcl prints as "BENCH CORNER name = value"
+proc records::block_figures {text bench} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\S+) \S+ (\w+) = (\S+)$} $line -> name key value] && $name eq $bench} {
+            dict set found $key $value
+        }
+    }
+    return $found
+}
+
+# ------------------------------------------------------------------
+# Worst case
+# ------------------------------------------------------------------
+# pairs is a list of {label value}. sense is max or min. Returns
+# {value label} of the highest or lowest value, the first on a tie.
+proc records::worst {sense pairs} {
+    if {$sense ni {max min}} { error "worst takes max or min, not '$sense'" }
+    if {[llength $pairs] == 0} { error "no values to pick the worst of" }
+    set best {}
+    foreach pair $pairs {
+        if {[llength $pair] != 2} { error "'$pair' is not a label and a value" }
+        lassign $pair label value
+        if {![is_number $value]} { error "value of $label is '$value'" }
+        if {$best eq ""
+            || ($sense eq "max" && $value > [lindex $best 0])
+            || ($sense eq "min" && $value < [lindex $best 0])} {
+            set best [list $value $label]
+        }
+    }
+    return $best
+}
