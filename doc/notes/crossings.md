@@ -22,6 +22,10 @@ The crossings are the corners below. The whole circuit runs at each of them thro
 
 At 2.5 V, ff_hot_low is the locked ff_hot corner, and at 1.7 V it is the corner that the specification names (fast and hot at low supply). Every figure below comes from `make crossings` (`tclsh scripts/crossings.tcl`), whose whole-circuit part is `signoff sim bench/records/crossings.toml BENCH --corner CORNERS --at vdd=V --at iload=5e-4 --samples 0 -j 2`, on commit ca7c8e4 (the circuits of 8dfc099).
 
+The record has since gained three runs, which none of the tables below holds yet. The bounce bench runs at every crossing at 2.5 V and 0.5 mA, giving the windowed and whole-cycle ratios, the bounce of both netlists and the time of each peak. The steady bench runs at fs_cold, where the plate lead was lowest, at 2.5 V and 0.5 mA over the eight fixed-seed mismatch samples of the bounce_ratio_mismatch row (`--samples 8`, which draws seeds 1 to 8 from the kit's fs_mm section as `signoff run` does at tt), and once more without mismatch, and the table gives the lead, reverse charge and back-conduction of each sample with the worst of each. The samples share their seeds with that row but need not share its device draws, because the two decks hold different instances. The block benches gain fs at -40 C (fs_cold in blockbench.tcl, with nominal resistors and capacitors, as at fs), run at 1.7 V and 2.5 V like sf and fs.
+
+The record exits non-zero and names every case whose run failed, printed no number or lacks a figure, and its table in build/records/crossings/table.txt writes such a case as missing. A subset runs with `--only`, `--corners` and `--benches`, for example `tclsh scripts/crossings.tcl --only bounce --corners fs --out build/records/trial`, and `--table` reads the runs already in the folder without simulating. `--samples` sets the number of mismatch samples for a trial. Every simulation runs on one thread, two at once unless `--jobs` asks for three.
+
 ## 3 Whole circuit at 2.5 V
 
 The table gives the steady bench at 2.5 V and 0.5 mA. Charges are per edge (worst edge of the last microsecond), iin is the mean supply current with the load, ramps are 10 % to 90 %, and times run from the clock edge. The limits are given in section 5.
@@ -106,4 +110,4 @@ The plate ramps and the rising plate's end miss their budgets at every crossing,
 
 ## 8 Not run
 
-fs at -40 C was not run on the block benches, because blockbench.tcl does not know it. The bounce bench was not run at the crossings, and no crossing was run with mismatch samples.
+The three runs added to the record in section 2 have not been run in the whole record, because the plate driver and the booster are being changed and the record will be run once on the new circuit. Each was run once as a trial of the scripts, on the circuits of commit e5a23bc: the plates bench at fs_cold at 1.7 V and 2.5 V, the bounce bench at fs, and the mismatch run with two samples. Their figures are kept in no table here. The other block benches at fs_cold, the bounce bench at the other eight crossings and the remaining six samples were not run.
