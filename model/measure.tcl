@@ -212,3 +212,128 @@ proc measure::step {time signal clock at before after final band} {
     }
     return [list $excursion [expr {$settled - $at}]]
 }
+
+# Means over one clock period starting at every clock edge, rising and
+# falling, between two times, as a flat list of begin, end and mean:
+# one entry a half period. Each mean covers both halves of the cycle,
+# so a difference between the two pump sides cancels in it.
+proc measure::period_means {time signal clock from to} {
+    lassign [window $time $from $to $signal $clock] time signal clock
+    set low [tcl::mathfunc::min {*}$clock]
+    set high [tcl::mathfunc::max {*}$clock]
+    set mid [expr {($low + $high) / 2.0}]
+
+    # integral over each half period
+    set halves {}
+    set started 0
+    set t0 [lindex $time 0]
+    set v0 [lindex $signal 0]
+    set c0 [lindex $clock 0]
+    foreach t1 [lrange $time 1 end] v1 [lrange $signal 1 end] c1 [lrange $clock 1 end] {
+        if {($c0 < $mid) != ($c1 < $mid)} {
+            set crossing [expr {$t0 + ($mid - $c0) * ($t1 - $t0) / ($c1 - $c0)}]
+            if {$crossing > $to + 1e-12} break
+            if {$crossing >= $from - 1e-12} {
+                set value [expr {$t1 == $t0 ? $v1 : $v0 + ($crossing - $t0) * ($v1 - $v0) / ($t1 - $t0)}]
+                if {$started} {
+                    set sum [expr {$sum + 0.5 * ($previous + $value) * ($crossing - $last)}]
+                    lappend halves $begin $crossing $sum
+                }
+                set started 1
+                set begin $crossing
+                set last $crossing
+                set previous $value
+                set sum 0.0
+            }
+        }
+        if {$started} {
+            set sum [expr {$sum + 0.5 * ($previous + $v1) * ($t1 - $last)}]
+            set last $t1
+            set previous $v1
+        }
+        set t0 $t1
+        set v0 $v1
+        set c0 $c1
+    }
+
+    set result {}
+    foreach {begin middle first} [lrange $halves 0 end-3] {next end second} [lrange $halves 3 end] {
+        lappend result $begin $end [expr {($first + $second) / ($end - $begin)}]
+    }
+    return $result
+}
+
+# Time after a step at which the period mean last lies more than a band
+# from its final value. Fails when the last period is still outside.
+proc measure::settling {time signal clock at final band} {
+    set periods [period_means $time $signal $clock $at [lindex $time end]]
+    if {[llength $periods] == 0} {
+        waveform::fail "no whole clock period after the step at $at s"
+    }
+    if {abs([lindex $periods end] - $final) > $band} {
+        waveform::fail [format "the signal is not within %g of %g by the end of the record" \
+                            $band $final]
+    }
+    set settled $at
+    foreach {begin end mean} $periods {
+        if {abs($mean - $final) > $band} { set settled $end }
+    }
+    return [expr {$settled - $at}]
+}
+
+# Factor by which the error of the period mean shrinks each half period
+# after a step, by a least-squares fit of its logarithm. The fit takes
+# the periods from the first after the step while the error keeps its
+# sign and stays above a floor.
+proc measure::decay {time signal clock at final floor} {
+    set periods [period_means $time $signal $clock $at [lindex $time end]]
+    set errors {}
+    foreach {begin end mean} $periods {
+        set error [expr {$mean - $final}]
+        if {abs($error) < $floor} break
+        if {[llength $errors] > 0 && $error * [lindex $errors 0] < 0} break
+        lappend errors $error
+    }
+    set count [llength $errors]
+    if {$count < 3} {
+        waveform::fail "fewer than three periods after the step at $at s lie $floor or more from $final"
+    }
+
+    set sum_k 0.0
+    set sum_y 0.0
+    set sum_kk 0.0
+    set sum_ky 0.0
+    set k 0
+    foreach error $errors {
+        set y [expr {log(abs($error))}]
+        set sum_k [expr {$sum_k + $k}]
+        set sum_y [expr {$sum_y + $y}]
+        set sum_kk [expr {$sum_kk + $k * $k}]
+        set sum_ky [expr {$sum_ky + $k * $y}]
+        incr k
+    }
+    set slope [expr {($count * $sum_ky - $sum_k * $sum_y) / ($count * $sum_kk - $sum_k * $sum_k)}]
+    set factor [expr {exp($slope)}]
+    if {$factor >= 1.0} {
+        waveform::fail [format "the error after the step at %g s grows by %.3f each half period" \
+                            $at $factor]
+    }
+    return $factor
+}
+
+# ------------------------------------------------------------------
+# Capacitance
+# ------------------------------------------------------------------
+# Capacitance of a node charged by a constant current, from its voltage
+# at two times.
+proc measure::capacitance {time voltage current from to} {
+    if {$from < [lindex $time 0] || $to > [lindex $time end] || $to <= $from} {
+        waveform::fail "the window $from s to $to s is not inside the record"
+    }
+    lassign [window $time $from $to $voltage] times values
+    set rise [expr {[waveform::at $times $values $to] - [waveform::at $times $values $from]}]
+    if {$rise * $current <= 0} {
+        waveform::fail [format "the probe moved %g V against its charging current" $rise]
+    }
+    return [expr {$current * ($to - $from) / $rise}]
+}

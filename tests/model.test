@@ -309,6 +309,110 @@ test step-recovery {a rising step reads its rise and settling} -body {
 } -result {1 1}
 
 # ------------------------------------------------------------------
+# Settling and decay after a load step
+# ------------------------------------------------------------------
+proc step_table {name expression {stop 3e-6}} {
+    global scratch
+    set path [file join $scratch $name.txt]
+    wave_table $path $stop $expression
+    return [waveform::read $path]
+}
+
+proc settling_of {columns final {band 2e-3}} {
+    measure::settling [dict get $columns time] [dict get $columns v(sig)] \
+        [dict get $columns v(clk)] 0.15e-6 $final $band
+}
+
+proc decay_of {columns final {floor 2e-3}} {
+    measure::decay [dict get $columns time] [dict get $columns v(sig)] \
+        [dict get $columns v(clk)] 0.15e-6 $final $floor
+}
+
+# With 0.55 a half period the period mean starting at the edge k half
+# periods after 0.2 us lies 86.5 mV x 0.55^k from its final value: 2.40 mV
+# for the period from 0.8 us to 1.0 us, and 1.32 mV for the next. The
+# period that ends last outside 2 mV therefore starts at a falling edge.
+test settling-fall {a falling step settles to 2 mV 0.85 us after it} -body {
+    set columns [step_table fall {[settle $t 4.0 3.8 0.55]}]
+    list [near [settling_of $columns 3.8] 0.85e-6 0.02e-6] [near [decay_of $columns 3.8] 0.55 0.005]
+} -result {1 1}
+
+test settling-rise {a rising step settles to 2 mV 0.85 us after it} -body {
+    set columns [step_table rise {[settle $t 3.8 4.0 0.55]}]
+    list [near [settling_of $columns 4.0] 0.85e-6 0.02e-6] [near [decay_of $columns 4.0] 0.55 0.005]
+} -result {1 1}
+
+# With 0.7 the last period outside 2 mV (2.37 mV) runs from 1.3 us to
+# 1.5 us.
+test settling-slow {a slower step reads its own factor and settling} -body {
+    set columns [step_table slow {[settle $t 4.0 3.8 0.7]}]
+    list [near [settling_of $columns 3.8] 1.35e-6 0.02e-6] [near [decay_of $columns 3.8] 0.7 0.005]
+} -result {1 1}
+
+# A 20 mV bump from 2.0 us to 2.05 us moves the periods that hold it by
+# 5 mV, so the settling ends with the period from 2.0 us to 2.2 us.
+test settling-late {a late excursion counts, not the first settling} -body {
+    set columns [step_table late {[settle $t 4.0 3.8 0.55] + ($t >= 2.0e-6 && $t < 2.05e-6 ? 0.020 : 0.0)}]
+    near [settling_of $columns 3.8] 2.05e-6 0.02e-6
+} -result 1
+
+test settling-unsettled {a record that ends outside the band fails} -body {
+    step_table drift {[settle $t 4.0 3.8 0.55] - 2e3 * $t}
+    child "set columns \[waveform::read [file join $scratch drift.txt]\]
+        measure::settling \[dict get \$columns time\] \[dict get \$columns v(sig)\] \
+            \[dict get \$columns v(clk)\] 0.15e-6 3.8 2e-3"
+} -match glob -result {1 *not within*}
+
+test settling-no-period {a step with no whole period after it fails} -body {
+    step_table fall {[settle $t 4.0 3.8 0.55]}
+    child "set columns \[waveform::read [file join $scratch fall.txt]\]
+        measure::settling \[dict get \$columns time\] \[dict get \$columns v(sig)\] \
+            \[dict get \$columns v(clk)\] 2.85e-6 3.8 2e-3"
+} -match glob -result {1 *no whole clock period*}
+
+test decay-too-small {a step smaller than the floor fails} -body {
+    step_table small {[settle $t 3.801 3.8 0.55]}
+    child "set columns \[waveform::read [file join $scratch small.txt]\]
+        measure::decay \[dict get \$columns time\] \[dict get \$columns v(sig)\] \
+            \[dict get \$columns v(clk)\] 0.15e-6 3.8 2e-3"
+} -match glob -result {1 *fewer than three periods*}
+
+test decay-growing {an error that grows fails} -body {
+    step_table growing {3.8 + ($t < 0.15e-6 ? 0.0 : 0.003 * pow(1.2, ($t - 0.15e-6) / 100e-9)) + [sawtooth $t]} 1.2e-6
+    child "set columns \[waveform::read [file join $scratch growing.txt]\]
+        measure::decay \[dict get \$columns time\] \[dict get \$columns v(sig)\] \
+            \[dict get \$columns v(clk)\] 0.15e-6 3.8 2e-3"
+} -match glob -result {1 *grows by 1.200*}
+
+# ------------------------------------------------------------------
+# Capacitance of a charged probe
+# ------------------------------------------------------------------
+test capacitance-known {100 uA into 300 pF reads 300 pF, and into 150 pF 150 pF} -body {
+    set result {}
+    foreach capacitance {300e-12 150e-12} {
+        set columns [step_table probe [format {1.5 + 100e-6 / %g * $t} $capacitance] 1e-6]
+        lappend result [near [measure::capacitance [dict get $columns time] \
+                                  [dict get $columns v(sig)] 100e-6 0.2e-6 0.8e-6] \
+                            $capacitance [expr {1e-4 * $capacitance}]]
+    }
+    set result
+} -result {1 1}
+
+test capacitance-falling {a probe that falls against its current fails} -body {
+    step_table falling {2.0 - 100e-6 / 300e-12 * $t} 1e-6
+    child "set columns \[waveform::read [file join $scratch falling.txt]\]
+        measure::capacitance \[dict get \$columns time\] \[dict get \$columns v(sig)\] \
+            100e-6 0.2e-6 0.8e-6"
+} -match glob -result {1 *against its charging current*}
+
+test capacitance-window {a window beyond the record fails} -body {
+    step_table probe {1.5 + 100e-6 / 300e-12 * $t} 1e-6
+    child "set columns \[waveform::read [file join $scratch probe.txt]\]
+        measure::capacitance \[dict get \$columns time\] \[dict get \$columns v(sig)\] \
+            100e-6 0.5e-6 2e-6"
+} -match glob -result {1 *not inside the record*}
+
+# ------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------
 test table-missing {a missing table fails} -body {

@@ -28,3 +28,17 @@ proc bump {t edge delay height} {
     if {$t < $start} { return 0.0 }
     return [expr {$height * exp(-($t - $start) / 1e-9)}]
 }
+
+# A 50 mV sawtooth at twice the clock frequency, with no mean over any
+# half period between clock edges.
+proc sawtooth {t} {
+    set phase [expr {fmod($t - 100e-9 + 1e-3, 100e-9) / 100e-9}]
+    return [expr {0.050 * ($phase - 0.5)}]
+}
+
+# A load step at 0.15 us, from one level towards another, whose error
+# shrinks by a given factor each 100 ns, with the sawtooth on top.
+proc settle {t from to factor} {
+    if {$t < 0.15e-6} { return [expr {$from + [sawtooth $t]}] }
+    return [expr {$to + ($from - $to) * pow($factor, ($t - 0.15e-6) / 100e-9) + [sawtooth $t]}]
+}
