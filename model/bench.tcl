@@ -50,7 +50,7 @@ proc write_file {path text} {
     close $handle
 }
 
-proc start {name load} {
+proc simulate {name load} {
     global dir root
     set folder [file join $dir $name]
     file mkdir $folder
@@ -64,21 +64,14 @@ proc start {name load} {
         ".include [file join $root model point.sp]" \
         ".end" ""] \n]
     set script "cd '$folder' && OMP_NUM_THREADS=1 exec ngspice -b point.sp > point.log 2>&1"
-    return [open "|[list sh -c $script]" r]
+    return [catch {exec sh -c $script}]
 }
 
-# Up to three ngspice runs of one thread each at once.
+# One run at a time, because signoff already runs a corner a core.
 set started [clock seconds]
-foreach {name load} $points {
-    set channel($name) [start $name $load]
-}
 set failed {}
 foreach {name load} $points {
-    set handle $channel($name)
-    read $handle
-    if {[catch {close $handle} message]} {
-        lappend failed $name
-    }
+    if {[simulate $name $load]} { lappend failed $name }
 }
 puts [format "ngspice_s = %d" [expr {[clock seconds] - $started}]]
 
@@ -92,7 +85,7 @@ proc figures {name} {
         if {[regexp -nocase {^\s*error} $line]} { fail "$name run: $line" }
     }
     set result [dict create]
-    foreach key {vout iin_ma cout_pf vout_drift_mv} {
+    foreach key {vout iin_ma vout_drift_mv window_start window_end probe_current} {
         if {![regexp -line "^$key = (\\S+)\\s*\$" $text -> value]
                 || ![string is double -strict $value]} {
             fail "$name run printed no number for $key (see $path)"
@@ -117,12 +110,22 @@ proc wave {name} {
     return [waveform::read [file join $dir $name point_wave.txt]]
 }
 
-set window_start 3e-6
-set window_end   4e-6
+set window_start [dict get $figure(full) window_start]
+set window_end   [dict get $figure(full) window_end]
 set voc  [dict get $figure(open) vout]
 set rout [expr {($voc - [dict get $figure(full) vout]) / 1e-3}]
 set iq   [expr {[dict get $figure(open) iin_ma] * 1e-3}]
-set cout [expr {[dict get $figure(full) cout_pf] * 1e-12}]
+
+# Capacitor copies charged by a known current, the output one with the
+# 0.3 pF output strap of the core
+set strap 0.3e-12
+set columns [wave full]
+set time [dict get $columns time]
+set current [dict get $figure(full) probe_current]
+set cout [expr {[measure::capacitance $time [waveform::column $columns v(cprobe)] \
+                     $current $window_start $window_end] + $strap}]
+set cfly [measure::capacitance $time [waveform::column $columns v(fprobe)] \
+              $current $window_start $window_end]
 if {$rout <= 0} { fail "VOUT at 1 mA is not below VOUT at no load (R_out $rout ohm)" }
 
 foreach name {open full compared} {
@@ -150,6 +153,7 @@ write_file $parameters [join [list \
     [format "voc         = %.9g" $voc] \
     [format "rout        = %.9g" $rout] \
     [format "cout        = %.6g" $cout] \
+    [format "cfly        = %.6g" $cfly] \
     [format "fclk        = %.6g" 5e6] \
     [format "iq          = %.6g" $iq] \
     [format "bounce_0    = %.6g" $bounce(open)] \
@@ -198,6 +202,7 @@ puts [format "vout_1ma = %.5f" [dict get $figure(full) vout]]
 puts [format "rout_ohm = %.2f" $rout]
 puts [format "iq_ma = %.4f" [expr {$iq * 1e3}]]
 puts [format "cout_pf = %.2f" [expr {$cout * 1e12}]]
+puts [format "cfly_pf = %.2f" [expr {$cfly * 1e12}]]
 puts [format "bounce_0_mv = %.3f" [expr {$bounce(open) * 1e3}]]
 puts [format "bounce_1ma_mv = %.3f" [expr {$bounce(full) * 1e3}]]
 puts [format "ripple_1ma_mv = %.3f" [expr {$ripple(full) * 1e3}]]

@@ -23,6 +23,7 @@ module kordo_model #(
     real voc;           // open-circuit VOUT at vdd_fit (V)
     real rout;          // output resistance (ohm)
     real cout;          // output capacitance (F)
+    real cfly;          // one flying capacitor (F)
     real fclk;          // clock frequency (Hz)
     real iq;            // no-load supply current (A)
     real bounce_0;      // die VDD bounce at no load (V)
@@ -31,7 +32,7 @@ module kordo_model #(
     real ring_period;   // ring of the package path (s)
     real ripple_1ma;    // VOUT ripple, peak to peak, at 1 mA (V)
 
-    localparam int COUNT = 11;
+    localparam int COUNT = 12;
     bit [COUNT-1:0] seen;
     bit loaded  = 0;    // parameters read
     bit running = 0;    // supply known, VOUT set
@@ -40,10 +41,9 @@ module kordo_model #(
     // State
     // ------------------------------------------------------------------
     real half_period;       // 1 / (2 fclk)
+    real capacitance;       // C_out with the connected flying capacitor
     real window;            // time a half cycle's charge takes to deliver
     real last_time;         // VOUT is integrated up to here (s)
-    real cycle_start;
-    real area;              // integral of VOUT over this half cycle (V s)
     real pump_current;
     real delivery_end;
     real edge_time;
@@ -67,13 +67,14 @@ module kordo_model #(
             1:  voc         = value;
             2:  rout        = value;
             3:  cout        = value;
-            4:  fclk        = value;
-            5:  iq          = value;
-            6:  bounce_0    = value;
-            7:  bounce_1ma  = value;
-            8:  bounce_tau  = value;
-            9:  ring_period = value;
-            10: ripple_1ma  = value;
+            4:  cfly        = value;
+            5:  fclk        = value;
+            6:  iq          = value;
+            7:  bounce_0    = value;
+            8:  bounce_1ma  = value;
+            9:  bounce_tau  = value;
+            10: ring_period = value;
+            11: ripple_1ma  = value;
             default: $fatal(1, "kordo_model: no parameter slot %0d", index);
         endcase
     endtask
@@ -84,13 +85,14 @@ module kordo_model #(
             1:  return "voc";
             2:  return "rout";
             3:  return "cout";
-            4:  return "fclk";
-            5:  return "iq";
-            6:  return "bounce_0";
-            7:  return "bounce_1ma";
-            8:  return "bounce_tau";
-            9:  return "ring_period";
-            10: return "ripple_1ma";
+            4:  return "cfly";
+            5:  return "fclk";
+            6:  return "iq";
+            7:  return "bounce_0";
+            8:  return "bounce_1ma";
+            9:  return "bounce_tau";
+            10: return "ring_period";
+            11: return "ripple_1ma";
             default: return "?";
         endcase
     endfunction
@@ -137,19 +139,22 @@ module kordo_model #(
             if (!seen[i])
                 $fatal(1, "kordo_model: %s has no value for %s", path, name_of(i));
 
-        if (rout <= 0.0 || cout <= 0.0 || fclk <= 0.0 || bounce_tau <= 0.0
+        if (rout <= 0.0 || cout <= 0.0 || cfly <= 0.0 || fclk <= 0.0 || bounce_tau <= 0.0
                 || ring_period <= 0.0 || vdd_fit <= 0.0 || voc <= 0.0)
-            $fatal(1, "kordo_model: %s: vdd_fit, voc, rout, cout, fclk, bounce_tau and ring_period must be positive", path);
+            $fatal(1, "kordo_model: %s: vdd_fit, voc, rout, cout, cfly, fclk, bounce_tau and ring_period must be positive", path);
         if (iq < 0.0 || ripple_1ma < 0.0 || bounce_0 < 0.0 || bounce_1ma < 0.0)
             $fatal(1, "kordo_model: %s: iq, ripple and bounce must not be negative", path);
 
-        // Charge is delivered at a constant rate over a window at the start
-        // of each half cycle, sized so that the ripple at 1 mA is ripple_1ma.
+        // The flying capacitor that is pumping stays on VOUT through its
+        // half cycle, so VOUT moves with it. Charge is delivered at a
+        // constant rate over a window at the start of each half cycle,
+        // sized so that the ripple at 1 mA is ripple_1ma.
         half_period = 1.0 / (2.0 * fclk);
-        window = half_period - cout * ripple_1ma / 1e-3;
+        capacitance = cout + cfly;
+        window = half_period - capacitance * ripple_1ma / 1e-3;
         if (window <= 0.0)
             $fatal(1, "kordo_model: %s: a ripple of %g V at 1 mA needs more than half a clock period of %g F to discharge",
-                   path, ripple_1ma, cout);
+                   path, ripple_1ma, capacitance);
     endtask
 
     // ------------------------------------------------------------------
@@ -163,10 +168,16 @@ module kordo_model #(
         return bounce_0 + (bounce_1ma - bounce_0) * current / 1e-3;
     endfunction
 
-    // Integrates C_out dVOUT/dt = i_pump - I_load up to now, exactly for
-    // the piecewise constant pump current, with the half cycle's area.
+    // Rise of the half cycle's mean above VOUT at its edge, half the
+    // ripple at this load
+    function automatic real mean_rise(input real current);
+        return 0.5 * ripple_1ma * current / 1e-3;
+    endfunction
+
+    // Integrates (C_out + C_fly) dVOUT/dt = i_pump - I_load up to now,
+    // exactly for the piecewise constant pump current.
     task automatic advance(input real now);
-        real t, stop, current, next;
+        real t, stop, current;
         t = last_time;
         while (t < now) begin
             if (t < delivery_end) begin
@@ -176,9 +187,7 @@ module kordo_model #(
                 stop = now;
                 current = 0.0;
             end
-            next = VOUT + (current - load) * (stop - t) / cout;
-            area = area + 0.5 * (VOUT + next) * (stop - t);
-            VOUT = next;
+            VOUT = VOUT + (current - load) * (stop - t) / capacitance;
             t = stop;
         end
         last_time = now;
@@ -197,18 +206,17 @@ module kordo_model #(
     endtask
 
     // At each clock edge the charge for the coming half cycle is that of
-    // (V_oc - mean VOUT) / R_out over a half period, taking the mean over
-    // the half cycle just ended. At steady state the delivered charge
-    // equals I_load over a half period, so the mean is V_oc - R_out I_load.
+    // (V_oc - mean VOUT) / R_out over a half period, with the mean taken
+    // as VOUT at the edge plus half the ripple. At steady state the charge
+    // equals I_load over a half period, so the mean is V_oc - R_out I_load,
+    // and an error in VOUT shrinks by 1 - 1 / (2 f R_out (C_out + C_fly))
+    // each half period.
     task automatic clock_edge(input real now);
-        real mean, charge;
+        real charge;
         advance(now);
-        mean = (now > cycle_start) ? area / (now - cycle_start) : VOUT;
-        charge = half_period * (open_circuit(VDD) - mean) / rout;
+        charge = half_period * (open_circuit(VDD) - VOUT - mean_rise(load)) / rout;
         pump_current = charge / window;
         delivery_end = now + window;
-        area = 0.0;
-        cycle_start = now;
         edge_time = now;
         edge_load = load;
         drive_outputs(now);
@@ -221,7 +229,6 @@ module kordo_model #(
         VOUT          = 0.0;
         I_IN          = 0.0;
         VDD_DEVIATION = 0.0;
-        area          = 0.0;
         pump_current  = 0.0;
         delivery_end  = 0.0;
         edge_time     = -1.0;
@@ -234,7 +241,6 @@ module kordo_model #(
         VOUT = open_circuit(VDD);
         load = I_LOAD;
         last_time = $realtime * 1e-9;
-        cycle_start = last_time;
         running = 1;
     end
 

@@ -5,6 +5,18 @@
 * header, the cells and circuit/kordo_body.sp, with vdd and iload set.
 
 * ------------------------------------------------------------------
+* Run length and windows
+* ------------------------------------------------------------------
+* Every figure comes from the last window, and the window before it
+* shows that the run has settled. The bench reads the windows from the
+* log. A window must hold whole clock cycles of 200 ns.
+.param tstop=4u window=1u probe_current=100u
+.csparam settle_start={tstop - 2 * window}
+.csparam window_start={tstop - window}
+.csparam window_end={tstop}
+.csparam probe_current={probe_current}
+
+* ------------------------------------------------------------------
 * Supply through the package onto on-die decoupling
 * ------------------------------------------------------------------
 VSUPPLY SUPPLY 0    {vdd}
@@ -22,52 +34,54 @@ RCLOCK  CLKSRC CLK  200
 XOUTCAP VOUT   VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=275
 BLOAD   VOUT   VSS  I = {iload} * min(max(V(VOUT,VSS), 0), 1)
 
-* output capacitor copy, charged by a known current
-* It gives the output capacitance at this corner's MIM model.
+* copies of the output capacitor and of one flying capacitor, charged
+* by a known current, for their values at this corner's MIM model
 XCPROBE CPROBE 0    sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=275
-ICPROBE 0      CPROBE 100u
+ICPROBE 0      CPROBE {probe_current}
 RCPROBE CPROBE 0    1e12
+
+XFPROBE FPROBE 0    sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=165
+IFPROBE 0      FPROBE {probe_current}
+RFPROBE FPROBE 0    1e12
 
 * ------------------------------------------------------------------
 * Pumped state
 * ------------------------------------------------------------------
 .ic V(VOUT)={2*vdd - 400*iload - 0.05} V(PUMPL)={vdd} V(PUMPR)={2*vdd}
-+   V(PLATEL)=0 V(PLATER)={vdd} V(CPROBE)={2*vdd - 0.6}
++   V(PLATEL)=0 V(PLATER)={vdd} V(CPROBE)={2*vdd - 0.6} V(FPROBE)={vdd - 0.6}
 
-.save V(CLK) V(VDD) V(VOUT) I(VSUPPLY) V(CPROBE)
+.save V(CLK) V(VDD) V(VOUT) I(VSUPPLY) V(CPROBE) V(FPROBE)
 
 .option method=gear maxord=2
-.tran 0.05n 4u 0 0.05n
+.tran 0.05n {tstop} 0 0.05n
 
 .control
 set num_threads=1
 run
 
+echo "window_start = $&window_start"
+echo "window_end = $&window_end"
+echo "probe_current = $&probe_current"
+
 * settling
-meas tran vout_early avg V(VOUT) from=2u to=3u
-meas tran vout_late  avg V(VOUT) from=3u to=4u
+meas tran vout_early avg V(VOUT) from=$&settle_start to=$&window_start
+meas tran vout_late  avg V(VOUT) from=$&window_start to=$&window_end
 let drift_mv = abs(vout_late - vout_early) * 1e3
 echo "vout_drift_mv = $&drift_mv"
 if drift_mv > 2
-  echo "error: VOUT drifted $&drift_mv mV in the last microsecond, not settled"
+  echo "error: VOUT drifted $&drift_mv mV into the last window, not settled"
   quit 1
 end
 
-* mean output and supply current over five whole clock cycles
-meas tran isupply avg I(VSUPPLY) from=3u to=4u
+* mean output and supply current over whole clock cycles
+meas tran isupply avg I(VSUPPLY) from=$&window_start to=$&window_end
 let iin_ma = -isupply * 1e3
 echo "vout = $&vout_late"
 echo "iin_ma = $&iin_ma"
 
-* output capacitance, with the 0.3 pF output strap of the core
-meas tran vprobe_start find V(CPROBE) at=3u
-meas tran vprobe_end   find V(CPROBE) at=4u
-let cout_pf = 100e-6 * 1e-6 / (vprobe_end - vprobe_start) * 1e12 + 0.3
-echo "cout_pf = $&cout_pf"
-
 set wr_singlescale
 set wr_vecnames
-wrdata point_wave.txt v(clk) v(vdd) v(vout)
+wrdata point_wave.txt v(clk) v(vdd) v(vout) v(cprobe) v(fprobe)
 quit 0
 .endc
 .end

@@ -113,6 +113,25 @@ test bounce-load {the bounce follows the load between its two fitted points} -bo
     set result
 } -result {1 1 1}
 
+# The error shrinks by 1 - 100 ns / (400 ohm x 800 pF) = 0.6875 each half
+# period. The step at 4.05 us leaves the edge value at 4.1 us 193.75 mV
+# above its final value, and each period mean lies 0.6064 of its starting
+# edge's error away, so the last period more than 1 mV away (1.32 mV)
+# runs from 5.3 us to 5.5 us.
+test step-known {a step from 0.5 mA to 1 mA falls 200 mV and shrinks by 0.6875} -body {
+    set table [file join $scratch step_known.txt]
+    model::run $known [file join $scratch build] {{0 0.5e-3} {4.05e-6 1e-3}} 7e-6 $table 0
+    set columns [waveform::read $table]
+    set time [dict get $columns time]
+    set vout [dict get $columns vout]
+    set clock [dict get $columns clk]
+    set before [measure::cycle_mean $time $vout $clock 3.05e-6 4.05e-6]
+    set final [measure::cycle_mean $time $vout $clock 6e-6 7e-6]
+    list [near [expr {$before - $final}] 0.200 0.1e-3] \
+        [near [measure::decay $time $vout $clock 4.05e-6 $final 2e-3] 0.6875 0.005] \
+        [near [measure::settling $time $vout $clock 4.05e-6 $final 1e-3] 1.45e-6 0.02e-6]
+} -result {1 1 1}
+
 test ripple-too-large {a ripple that no window can give stops the run} -body {
     catch {model_at [parameters wide {ripple_1ma 0.25}] 1e-3} message
     regexp {half a clock period} $message
@@ -132,6 +151,10 @@ test file-missing {a missing parameter file stops the run} -body {
 
 test name-missing {a missing name stops the run} -body {
     refused [parameters missing {ripple_1ma ""}] {no value for ripple_1ma}
+} -result {1 1}
+
+test flying-missing {a missing flying capacitor stops the run} -body {
+    refused [parameters nofly {cfly ""}] {no value for cfly}
 } -result {1 1}
 
 test value-garbled {a garbled value stops the run} -body {
@@ -164,6 +187,10 @@ test name-twice {a name given twice stops the run} -body {
 
 test value-negative {a negative output resistance stops the run} -body {
     refused [parameters negative {rout -400}] {must be positive}
+} -result {1 1}
+
+test flying-negative {a negative flying capacitor stops the run} -body {
+    refused [parameters flynegative {cfly -300e-12}] {must be positive}
 } -result {1 1}
 
 # ------------------------------------------------------------------
