@@ -76,7 +76,7 @@ clean:
 MODEL_CORNERS := tt ss_cold ff_hot
 MODEL_PARAMS  := $(MODEL_CORNERS:%=build/model/%.param)
 
-.PHONY: model loadstep spectrum model-tools
+.PHONY: model loadstep spectrum loadstep-compare model-tools
 
 model-tools: tools
 	@command -v iverilog > /dev/null || { apt-get update -qq && apt-get install -y -qq iverilog; }
@@ -106,6 +106,11 @@ loadstep: model-tools $(MODEL_PARAMS)
 
 spectrum: model-tools $(MODEL_PARAMS)
 	tclsh model/spectrum.tcl $(MODEL_CORNERS)
+
+# The model's load step beside a transistor one at each corner, the
+# three transistor runs side by side
+loadstep-compare: model-tools layout $(MODEL_PARAMS)
+	SIGNOFF=$(SIGNOFF) tclsh model/loadstep_compare.tcl $(MODEL_CORNERS)
 
 # ------------------------------------------------------------------
 # Datasheet curves
