@@ -77,8 +77,9 @@ foreach corner $argv {
     set wave [file join $out ${corner}_transistors.txt]
     if {[file exists $wave]} {
         set columns [waveform::read $wave]
-        set short [measure::spectrum [measure::resample [dict get $columns time] \
-                       [dict get $columns v(vout)] 3e-6 [expr {1e-6 / 1024}] 1024]]
+        set time [dict get $columns time]
+        set short [measure::spectrum [measure::resample $time [dict get $columns v(vout)] \
+                       [expr {[lindex $time end] - 1e-6}] [expr {1e-6 / 1024}] 1024]]
         set marks [file join $out spectrum_${corner}_transistors.dat]
         set handle [open $marks w]
         for {set n 1} {$n <= $harmonics} {incr n} {
