@@ -5,7 +5,7 @@ kordo load step from 0.5 mA to 1 mA, from the pumped state
 .include ../circuit/kordo_body.sp
 
 .param vdd=2.1 iload=0.5m istep=1m
-.param tstep=4.05u tafter=5u
+.param tstep=4.05u tafter=7u
 .csparam step_at={tstep}
 .csparam before_from={tstep - 1u}
 .csparam after_from={tstep + tafter - 1u}
