@@ -42,6 +42,7 @@ module kordo_model #(
     // ------------------------------------------------------------------
     real half_period;       // 1 / (2 fclk)
     real capacitance;       // C_out with the connected flying capacitor
+    real dynamic;           // resistance that sets the recovery (ohm)
     real window;            // time a half cycle's charge takes to deliver
     real last_time;         // VOUT is integrated up to here (s)
     real pump_current;
@@ -151,6 +152,11 @@ module kordo_model #(
         // sized so that the ripple at 1 mA is ripple_1ma.
         half_period = 1.0 / (2.0 * fclk);
         capacitance = cout + cfly;
+
+        // A flying capacitor shares no more than C_fly per volt of VOUT
+        // error in a half period, so the recovery is never faster than
+        // its slow-switching resistance allows, whatever R_out.
+        dynamic = (rout > half_period / cfly) ? rout : half_period / cfly;
         window = half_period - capacitance * ripple_1ma / 1e-3;
         if (window <= 0.0)
             $fatal(1, "kordo_model: %s: a ripple of %g V at 1 mA needs more than half a clock period of %g F to discharge",
@@ -168,10 +174,10 @@ module kordo_model #(
         return bounce_0 + (bounce_1ma - bounce_0) * current / 1e-3;
     endfunction
 
-    // Rise of the half cycle's mean above VOUT at its edge, half the
-    // ripple at this load
-    function automatic real mean_rise(input real current);
-        return 0.5 * ripple_1ma * current / 1e-3;
+    // VOUT at a clock edge at steady state, half the ripple below the
+    // half cycle's mean
+    function automatic real edge_value(input real supply, input real current);
+        return open_circuit(supply) - rout * current - 0.5 * ripple_1ma * current / 1e-3;
     endfunction
 
     // Integrates (C_out + C_fly) dVOUT/dt = i_pump - I_load up to now,
@@ -205,16 +211,16 @@ module kordo_model #(
         end
     endtask
 
-    // At each clock edge the charge for the coming half cycle is that of
-    // (V_oc - mean VOUT) / R_out over a half period, with the mean taken
-    // as VOUT at the edge plus half the ripple. At steady state the charge
-    // equals I_load over a half period, so the mean is V_oc - R_out I_load,
-    // and an error in VOUT shrinks by 1 - 1 / (2 f R_out (C_out + C_fly))
-    // each half period.
+    // At each clock edge the charge for the coming half cycle is the
+    // load's charge over a half period plus the charge that the dynamic
+    // resistance passes in that time from VOUT's error at the edge. At
+    // steady state the error is nil, so the mean is V_oc - R_out I_load,
+    // and an error shrinks by 1 - 1 / (2 f R_dyn (C_out + C_fly)) each
+    // half period.
     task automatic clock_edge(input real now);
         real charge;
         advance(now);
-        charge = half_period * (open_circuit(VDD) - VOUT - mean_rise(load)) / rout;
+        charge = half_period * (load + (edge_value(VDD, load) - VOUT) / dynamic);
         pump_current = charge / window;
         delivery_end = now + window;
         edge_time = now;

@@ -113,23 +113,41 @@ test bounce-load {the bounce follows the load between its two fitted points} -bo
     set result
 } -result {1 1 1}
 
-# The error shrinks by 1 - 100 ns / (400 ohm x 800 pF) = 0.6875 each half
-# period. The step at 4.05 us leaves the edge value at 4.1 us 193.75 mV
-# above its final value, and each period mean lies 0.6064 of its starting
-# edge's error away, so the last period more than 1 mV away (1.32 mV)
-# runs from 5.3 us to 5.5 us.
-test step-known {a step from 0.5 mA to 1 mA falls 200 mV and shrinks by 0.6875} -body {
-    set table [file join $scratch step_known.txt]
-    model::run $known [file join $scratch build] {{0 0.5e-3} {4.05e-6 1e-3}} 7e-6 $table 0
+# Runs the model through a step from 0.5 mA to 1 mA at 4.05 us and
+# returns the step, the decay per half period and the settling to 1 mV.
+proc model_step {parameters} {
+    global scratch
+    set table [file join $scratch step_[file rootname [file tail $parameters]].txt]
+    model::run $parameters [file join $scratch build] {{0 0.5e-3} {4.05e-6 1e-3}} 7e-6 $table 0
     set columns [waveform::read $table]
     set time [dict get $columns time]
     set vout [dict get $columns vout]
     set clock [dict get $columns clk]
     set before [measure::cycle_mean $time $vout $clock 3.05e-6 4.05e-6]
     set final [measure::cycle_mean $time $vout $clock 6e-6 7e-6]
-    list [near [expr {$before - $final}] 0.200 0.1e-3] \
-        [near [measure::decay $time $vout $clock 4.05e-6 $final 2e-3] 0.6875 0.005] \
-        [near [measure::settling $time $vout $clock 4.05e-6 $final 1e-3] 1.45e-6 0.02e-6]
+    list [expr {$before - $final}] \
+        [measure::decay $time $vout $clock 4.05e-6 $final 2e-3] \
+        [measure::settling $time $vout $clock 4.05e-6 $final 1e-3]
+}
+
+# R_out (400 ohm) lies above the slow-switching 333 ohm of 300 pF, so the
+# error shrinks by 1 - 100 ns / (400 ohm x 800 pF) = 0.6875 each half
+# period. The step leaves the edge value at 4.1 us 193.75 mV above its
+# final value, and each period mean lies 0.6064 of its starting edge's
+# error away, so the last period more than 1 mV away (1.32 mV) runs from
+# 5.3 us to 5.5 us.
+test step-resistance {with R_out above 1/(2 f C_fly) the step shrinks by 0.6875} -body {
+    lassign [model_step $known] step decay settling
+    list [near $step 0.200 0.1e-3] [near $decay 0.6875 0.005] [near $settling 1.45e-6 0.02e-6]
+} -result {1 1 1}
+
+# With 200 ohm the flying capacitor limits: the error shrinks by
+# 500 / 800 = 0.625, the edge value starts 93.75 mV away, and each period
+# mean lies 0.5383 of it, so the last period more than 1 mV away
+# (1.18 mV) runs from 4.9 us to 5.1 us.
+test step-flying {with R_out below 1/(2 f C_fly) the step shrinks by C_out / (C_out + C_fly)} -body {
+    lassign [model_step [parameters lowrout {rout 200}]] step decay settling
+    list [near $step 0.100 0.1e-3] [near $decay 0.625 0.005] [near $settling 1.05e-6 0.02e-6]
 } -result {1 1 1}
 
 test ripple-too-large {a ripple that no window can give stops the run} -body {
