@@ -40,11 +40,11 @@ module kordo_model #(
     // ------------------------------------------------------------------
     // State
     // ------------------------------------------------------------------
-    real half_period;       // 1 / (2 fclk)
-    real capacitance;       // C_out with the connected flying capacitor
-    real dynamic;           // resistance that sets the recovery (ohm)
-    real window;            // time a half cycle's charge takes to deliver
-    real last_time;         // VOUT is integrated up to here (s)
+    real half_period;           // 1 / (2 fclk)
+    real capacitance;           // C_out with the connected flying capacitor
+    real dynamic_resistance;    // sets the recovery after a load change (ohm)
+    real window;                // time a half cycle's charge takes to deliver
+    real last_time;             // VOUT is integrated up to here (s)
     real pump_current;
     real delivery_end;
     real edge_time;
@@ -147,16 +147,17 @@ module kordo_model #(
             $fatal(1, "kordo_model: %s: iq, ripple and bounce must not be negative", path);
 
         // The flying capacitor that is pumping stays on VOUT through its
-        // half cycle, so VOUT moves with it. Charge is delivered at a
-        // constant rate over a window at the start of each half cycle,
-        // sized so that the ripple at 1 mA is ripple_1ma.
+        // half cycle, so VOUT moves with it.
         half_period = 1.0 / (2.0 * fclk);
         capacitance = cout + cfly;
 
         // A flying capacitor shares no more than C_fly per volt of VOUT
         // error in a half period, so the recovery is never faster than
         // its slow-switching resistance allows, whatever R_out.
-        dynamic = (rout > half_period / cfly) ? rout : half_period / cfly;
+        dynamic_resistance = (rout > half_period / cfly) ? rout : half_period / cfly;
+
+        // Charge is delivered at a constant rate over a window at the start
+        // of each half cycle, sized so that the ripple at 1 mA is ripple_1ma.
         window = half_period - capacitance * ripple_1ma / 1e-3;
         if (window <= 0.0)
             $fatal(1, "kordo_model: %s: a ripple of %g V at 1 mA needs more than half a clock period of %g F to discharge",
@@ -220,7 +221,7 @@ module kordo_model #(
     task automatic clock_edge(input real now);
         real charge;
         advance(now);
-        charge = half_period * (load + (edge_value(VDD, load) - VOUT) / dynamic);
+        charge = half_period * (load + (edge_value(VDD, load) - VOUT) / dynamic_resistance);
         pump_current = charge / window;
         delivery_end = now + window;
         edge_time = now;
