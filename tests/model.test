@@ -113,6 +113,43 @@ test bounce-load {the bounce follows the load between its two fitted points} -bo
     set result
 } -result {1 1 1}
 
+# Runs the model through a step from 0.5 mA to 1 mA at 4.05 us and
+# returns the step, the decay per half period and the settling to 1 mV.
+proc model_step {parameters} {
+    global scratch
+    set table [file join $scratch step_[file rootname [file tail $parameters]].txt]
+    model::run $parameters [file join $scratch build] {{0 0.5e-3} {4.05e-6 1e-3}} 7e-6 $table 0
+    set columns [waveform::read $table]
+    set time [dict get $columns time]
+    set vout [dict get $columns vout]
+    set clock [dict get $columns clk]
+    set before [measure::cycle_mean $time $vout $clock 3.05e-6 4.05e-6]
+    set final [measure::cycle_mean $time $vout $clock 6e-6 7e-6]
+    list [expr {$before - $final}] \
+        [measure::decay $time $vout $clock 4.05e-6 $final 2e-3] \
+        [measure::settling $time $vout $clock 4.05e-6 $final 1e-3]
+}
+
+# R_out (400 ohm) lies above the slow-switching 333 ohm of 300 pF, so the
+# error shrinks by 1 - 100 ns / (400 ohm x 800 pF) = 0.6875 each half
+# period. The step leaves the edge value at 4.1 us 193.75 mV above its
+# final value, and each period mean lies 0.6064 of its starting edge's
+# error away, so the last period more than 1 mV away (1.32 mV) runs from
+# 5.3 us to 5.5 us.
+test step-resistance {with R_out above 1/(2 f C_fly) the step shrinks by 0.6875} -body {
+    lassign [model_step $known] step decay settling
+    list [near $step 0.200 0.1e-3] [near $decay 0.6875 0.005] [near $settling 1.45e-6 0.02e-6]
+} -result {1 1 1}
+
+# With 200 ohm the flying capacitor limits: the error shrinks by
+# 500 / 800 = 0.625, the edge value starts 93.75 mV away, and each period
+# mean lies 0.5383 of it, so the last period more than 1 mV away
+# (1.18 mV) runs from 4.9 us to 5.1 us.
+test step-flying {with R_out below 1/(2 f C_fly) the step shrinks by C_out / (C_out + C_fly)} -body {
+    lassign [model_step [parameters lowrout {rout 200}]] step decay settling
+    list [near $step 0.100 0.1e-3] [near $decay 0.625 0.005] [near $settling 1.05e-6 0.02e-6]
+} -result {1 1 1}
+
 test ripple-too-large {a ripple that no window can give stops the run} -body {
     catch {model_at [parameters wide {ripple_1ma 0.25}] 1e-3} message
     regexp {half a clock period} $message
@@ -132,6 +169,10 @@ test file-missing {a missing parameter file stops the run} -body {
 
 test name-missing {a missing name stops the run} -body {
     refused [parameters missing {ripple_1ma ""}] {no value for ripple_1ma}
+} -result {1 1}
+
+test flying-missing {a missing flying capacitor stops the run} -body {
+    refused [parameters nofly {cfly ""}] {no value for cfly}
 } -result {1 1}
 
 test value-garbled {a garbled value stops the run} -body {
@@ -164,6 +205,10 @@ test name-twice {a name given twice stops the run} -body {
 
 test value-negative {a negative output resistance stops the run} -body {
     refused [parameters negative {rout -400}] {must be positive}
+} -result {1 1}
+
+test flying-negative {a negative flying capacitor stops the run} -body {
+    refused [parameters flynegative {cfly -300e-12}] {must be positive}
 } -result {1 1}
 
 # ------------------------------------------------------------------
@@ -307,6 +352,110 @@ test step-recovery {a rising step reads its rise and settling} -body {
                  [dict get $columns v(clk)] 0.1e-6 3.8 7.5e-6 4.0 2e-3] excursion settling
     list [near $excursion 0.2 1e-3] [near $settling 2.5e-6 0.21e-6]
 } -result {1 1}
+
+# ------------------------------------------------------------------
+# Settling and decay after a load step
+# ------------------------------------------------------------------
+proc step_table {name expression {stop 3e-6}} {
+    global scratch
+    set path [file join $scratch $name.txt]
+    wave_table $path $stop $expression
+    return [waveform::read $path]
+}
+
+proc settling_of {columns final {band 2e-3}} {
+    measure::settling [dict get $columns time] [dict get $columns v(sig)] \
+        [dict get $columns v(clk)] 0.15e-6 $final $band
+}
+
+proc decay_of {columns final {floor 2e-3}} {
+    measure::decay [dict get $columns time] [dict get $columns v(sig)] \
+        [dict get $columns v(clk)] 0.15e-6 $final $floor
+}
+
+# With 0.55 a half period the period mean starting at the edge k half
+# periods after 0.2 us lies 86.5 mV x 0.55^k from its final value: 2.40 mV
+# for the period from 0.8 us to 1.0 us, and 1.32 mV for the next. The
+# period that ends last outside 2 mV therefore starts at a falling edge.
+test settling-fall {a falling step settles to 2 mV 0.85 us after it} -body {
+    set columns [step_table fall {[settle $t 4.0 3.8 0.55]}]
+    list [near [settling_of $columns 3.8] 0.85e-6 0.02e-6] [near [decay_of $columns 3.8] 0.55 0.005]
+} -result {1 1}
+
+test settling-rise {a rising step settles to 2 mV 0.85 us after it} -body {
+    set columns [step_table rise {[settle $t 3.8 4.0 0.55]}]
+    list [near [settling_of $columns 4.0] 0.85e-6 0.02e-6] [near [decay_of $columns 4.0] 0.55 0.005]
+} -result {1 1}
+
+# With 0.7 the last period outside 2 mV (2.37 mV) runs from 1.3 us to
+# 1.5 us.
+test settling-slow {a slower step reads its own factor and settling} -body {
+    set columns [step_table slow {[settle $t 4.0 3.8 0.7]}]
+    list [near [settling_of $columns 3.8] 1.35e-6 0.02e-6] [near [decay_of $columns 3.8] 0.7 0.005]
+} -result {1 1}
+
+# A 20 mV bump from 2.0 us to 2.05 us moves the periods that hold it by
+# 5 mV, so the settling ends with the period from 2.0 us to 2.2 us.
+test settling-late {a late excursion counts, not the first settling} -body {
+    set columns [step_table late {[settle $t 4.0 3.8 0.55] + ($t >= 2.0e-6 && $t < 2.05e-6 ? 0.020 : 0.0)}]
+    near [settling_of $columns 3.8] 2.05e-6 0.02e-6
+} -result 1
+
+test settling-unsettled {a record that ends outside the band fails} -body {
+    step_table drift {[settle $t 4.0 3.8 0.55] - 2e3 * $t}
+    child "set columns \[waveform::read [file join $scratch drift.txt]\]
+        measure::settling \[dict get \$columns time\] \[dict get \$columns v(sig)\] \
+            \[dict get \$columns v(clk)\] 0.15e-6 3.8 2e-3"
+} -match glob -result {1 *not within*}
+
+test settling-no-period {a step with no whole period after it fails} -body {
+    step_table fall {[settle $t 4.0 3.8 0.55]}
+    child "set columns \[waveform::read [file join $scratch fall.txt]\]
+        measure::settling \[dict get \$columns time\] \[dict get \$columns v(sig)\] \
+            \[dict get \$columns v(clk)\] 2.85e-6 3.8 2e-3"
+} -match glob -result {1 *no whole clock period*}
+
+test decay-too-small {a step smaller than the floor fails} -body {
+    step_table small {[settle $t 3.801 3.8 0.55]}
+    child "set columns \[waveform::read [file join $scratch small.txt]\]
+        measure::decay \[dict get \$columns time\] \[dict get \$columns v(sig)\] \
+            \[dict get \$columns v(clk)\] 0.15e-6 3.8 2e-3"
+} -match glob -result {1 *fewer than three periods*}
+
+test decay-growing {an error that grows fails} -body {
+    step_table growing {3.8 + ($t < 0.15e-6 ? 0.0 : 0.003 * pow(1.2, ($t - 0.15e-6) / 100e-9)) + [sawtooth $t]} 1.2e-6
+    child "set columns \[waveform::read [file join $scratch growing.txt]\]
+        measure::decay \[dict get \$columns time\] \[dict get \$columns v(sig)\] \
+            \[dict get \$columns v(clk)\] 0.15e-6 3.8 2e-3"
+} -match glob -result {1 *grows by 1.200*}
+
+# ------------------------------------------------------------------
+# Capacitance of a charged probe
+# ------------------------------------------------------------------
+test capacitance-known {100 uA into 300 pF reads 300 pF, and into 150 pF 150 pF} -body {
+    set result {}
+    foreach capacitance {300e-12 150e-12} {
+        set columns [step_table probe [format {1.5 + 100e-6 / %g * $t} $capacitance] 1e-6]
+        lappend result [near [measure::capacitance [dict get $columns time] \
+                                  [dict get $columns v(sig)] 100e-6 0.2e-6 0.8e-6] \
+                            $capacitance [expr {1e-4 * $capacitance}]]
+    }
+    set result
+} -result {1 1}
+
+test capacitance-falling {a probe that falls against its current fails} -body {
+    step_table falling {2.0 - 100e-6 / 300e-12 * $t} 1e-6
+    child "set columns \[waveform::read [file join $scratch falling.txt]\]
+        measure::capacitance \[dict get \$columns time\] \[dict get \$columns v(sig)\] \
+            100e-6 0.2e-6 0.8e-6"
+} -match glob -result {1 *against its charging current*}
+
+test capacitance-window {a window beyond the record fails} -body {
+    step_table probe {1.5 + 100e-6 / 300e-12 * $t} 1e-6
+    child "set columns \[waveform::read [file join $scratch probe.txt]\]
+        measure::capacitance \[dict get \$columns time\] \[dict get \$columns v(sig)\] \
+            100e-6 0.5e-6 2e-6"
+} -match glob -result {1 *not inside the record*}
 
 # ------------------------------------------------------------------
 # Inputs
