@@ -52,8 +52,10 @@ RFPROBE FPROBE 0    1e12
 
 .save V(CLK) V(VDD) V(VOUT) I(VSUPPLY) V(CPROBE) V(FPROBE)
 
+* The 1 mA run at ss_cold still settles slowly after 3 us, so these runs
+* keep 4 us where the steady bench takes 3 us.
 .option method=gear maxord=2
-.tran 0.05n {tstop} 0 0.05n
+.tran 0.1n {tstop} 0 0.1n
 
 .control
 set num_threads=1
