@@ -10,7 +10,8 @@
 Xpbn     pub      PU       VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58  $ light load on the phase line
 Xpbp     pub      PU       VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
 Xpfn     puf      pub      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58  $ four segment gates and the delay line
-Xpfp     puf      pub      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8     l=0.5         ad=2.32   as=2.32   pd=16.58   ps=16.58
+Xpfp     puf_slow pub      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8     l=0.5         ad=2.32   as=2.32   pd=16.58   ps=16.58
+XpfR     puf_slow puf      VSS  sky130_fd_pr__res_high_po w=0.35 l=3  $ slows the pull-up start by about 0.4 ns, so the lead holds at fs
 Xdbn     pdb      PD       VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58  $ four segment gates
 Xdbp     pdb      PD       VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8     l=0.5         ad=2.32   as=2.32   pd=16.58   ps=16.58
 Xdfn     pdf      pdb      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58  $ delay line only

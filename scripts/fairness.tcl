@@ -6,8 +6,9 @@
 # Each point runs bench/records/fairness.sp at tt, 2.5 V, 0.5 mA, with
 # a copy of the plate driver under build/records/fairness. RAMP scales
 # the pull-up delay line (resistor length), LEAD is none, up or down
-# followed by a resistor length in um: up delays the pull-up turn-on
-# (falling plate further ahead), down the pull-down turn-on. --reuse
+# followed by a resistor length in um: up adds it to the pull-up start
+# resistor (falling plate further ahead), down puts a resistor of that
+# length before the pull-down turn-on. --reuse
 # keeps a point whose folder already holds a finished run made from
 # the same plate driver copy.
 
@@ -53,9 +54,8 @@ proc variant {ramp lead path} {
             records::fail "bad lead '$lead', expected none, upL or downL"
         }
         if {$side eq "up"} {
-            set text [edit $text {^(Xpfp\s+)puf(\s+pub\s)} {\1puf_slow\2} Xpfp]
-            set text [edit $text {^(\.ends plate_driver)} \
-                          "Xleadr   puf_slow puf      VSS  sky130_fd_pr__res_high_po w=0.35 l=$rlength\n\\1" ".ends"]
+            set total [format %g [expr {3 + $rlength}]]
+            set text [edit $text {^(XpfR\s.*\sl=)3(\s|$)} "\\1$total\\2" XpfR]
         } else {
             set text [edit $text {^(Xdbn\s+)pdb(\s+PD\s)} {\1pdb_slow\2} Xdbn]
             set text [edit $text {^(\.ends plate_driver)} \
