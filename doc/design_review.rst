@@ -71,7 +71,11 @@ Every figure quoted is a schematic figure from the run named beside it.
      - Start-up text corrected. Guard rings around the VOUT well. Bulk
        switching of the M4 wells as the fallback.
      - start-up run with pnp_05v5 at each p+ drain, outside CI
-     - open, the run with pnp_05v5 and the layout are not built
+     - open: the guard rings are drawn around the VOUT well of the transfer
+       stage, and the start-up run with pnp_05v5 (`make substrate`,
+       doc/notes/substrate.md) gives 1.20 nC at tt and 1.39 nC at ss_cold,
+       above 1 nC; the wells are switched only in a schematic trial, so
+       the item stays in signoff/pending (substrate_wells)
    * - DR-6
      - Switch budgets set at VGS 1.7 V, while the booster and transfer
        devices see VOUT - VDD, about 1.4 V, at ss_cold.
@@ -107,7 +111,10 @@ Every figure quoted is a schematic figure from the run named beside it.
      - minor
      - Output resistance from runs at no load and 1 mA.
      - model bench
-     - open, the model is not built
+     - closed: the model bench fits R_out from runs at no load and 1 mA and
+       compares the model with a third run at 0.5 mA that the fit never
+       sees; model_agreement is met at the three corners (0.031 %, 0.976 %
+       and 0.013 % in the CI run of commit 1353e25)
 
 2 Cases from the second review
 ==============================
@@ -259,7 +266,8 @@ non-overlap generator and plate drivers as schematics.
      - bench/blocks/lead_sweep.sp with scripts/lead_sweep.tcl
        (doc/notes/lead_window.md); row plate_lead at every corner, 1.7 V
        and 2.5 V
-     - closed: bound 1.2 ns; lead 1.41 ns to 1.45 ns at 2.5 V
+     - closed: bound 1.2 ns; lead 1.86 ns to 1.89 ns at 2.5 V with the
+       pull-up start resistor of DR-24 (1.41 ns to 1.45 ns before)
    * - DR-20
      - UP hold at start-up: the incoming gate held at VOUT while its pump
        node rises a diode above VOUT, 120 pC to 200 pC an edge into the
@@ -296,30 +304,129 @@ non-overlap generator and plate drivers as schematics.
      - closed: falling delay 0.96 ns at ss_cold and 0.90 ns at sf_cold
        (schematic), 1.04 ns extracted at ss_cold, against 1.5 ns
 
-4 CPU time
+4 Cases from the review of release 2
+====================================
+
+The plan of release 2 was reviewed by reading and hand calculation before
+its design work. The table below holds its findings, DR-24 to DR-27, with the
+run that covers each. Figures marked as extracted come from kordo with the
+level shifter, booster and transfer stage extracted and the non-overlap
+generator and plate drivers as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 24 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-24
+     - Lead from the pump node: at 1.7 V the booster is off after only
+       0.2 V to 0.3 V of the falling pump node's fall, so a rising plate
+       started from that node would lead by only about 1.2 ns, and in the
+       conventional netlist the node is held near VOUT.
+     - serious
+     - The rising plate starts when the falling plate passes mid-swing,
+       or at the later of that and the present delay.
+     - steady bench at both supplies (row plate_lead); the fs and fs_cold
+       crossings of `make crossings`
+     - closed by another fix: the detector on the falling plate was built
+       and held the lead (2.33 ns at fs_cold), but the shared driver moved
+       the conventional doubler's peak after the 10 ns window and
+       bounce_ratio read 3.96 (doc/notes/lead_fs.md). A 2.8 kohm resistor
+       slows the pull-up start instead: lead 1.86 ns to 1.89 ns at 2.5 V
+       at the three corners (CI run of commit 1353e25, extracted) and
+       1.64 ns at fs_cold, bounce_ratio 0.504
+   * - DR-25
+     - Booster turn-on slope: the bounce step is the end of the falling
+       plate caught by a booster already on, and no bypass across a
+       booster gate resistor has a correctly timed drive.
+     - serious
+     - The falling plate's last pull-down segments first, then a
+       turn-off PMOS on the booster gate released at UP.
+     - bounce bench, steady back-conduction, start-up at ss_cold,
+       fairness sweep
+     - open, not built (signoff/pending, bounce_best_timing)
+   * - DR-26
+     - Substrate count: a PNP sized by saturation current makes a floating
+       switched well look heavy and well coupled.
+     - serious
+     - Each drain junction as the kit's diode with its own area and a
+       current-reading source, and a PNP sized by emitter area.
+     - substrate record at tt and ss_cold
+     - open, not built (signoff/pending, substrate_wells)
+   * - DR-27
+     - Standby current with CLK running: a clock gate behind the present
+       input stage toggles 45 fF to 65 fF.
+     - moderate
+     - The gate at the CLK pin with minimum clocked devices, a flop on the
+       falling CLK edge.
+     - standby and EN-edge benches
+     - open, not built (signoff/pending, enable_standby)
+
+5 CPU time
 ==========
 
 Each bench run takes one ngspice thread. The table below gives the wall time
-of one run, read from its run folder of `signoff run signoff/kordo.toml` on
-commit a174e81, where 23 runs shared eight cores, so each is longer than its
-CPU time. The whole spec check took 547 s.
+of each run, read from the times of its deck and log in the run folders of
+the CI run of commit 1353e25 on a clean clone restricted to two cores
+(`taskset -c 0,1`), where two runs shared two cores while other runs used the
+remaining six, so each time is close to its CPU time. The release 1 column gives the same for commit a174e81, where
+23 runs shared eight cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Simulated time
+     - Simulated time and largest step
      - Runs
      - Time a run
+     - Release 1 (4 us or 13 us, 0.05 ns or 0.1 ns)
    * - startup
-     - 13 us
+     - 13 us, 0.2 ns
      - 3
+     - 116 s to 135 s
      - 177 s to 180 s
    * - steady
-     - 4 us
+     - 3 us, 0.1 ns
      - 9
+     - 46 s to 57 s
      - 104 s to 117 s
    * - bounce (two netlists)
-     - 4 us
+     - 3 us, 0.1 ns
      - 11
+     - 97 s to 131 s
      - 203 s to 258 s
+   * - model (three runs in turn)
+     - 3 x 4 us, 0.1 ns
+     - 3
+     - 171 s to 175 s
+     - about 100 s, with the three runs side by side
+
+The pumped state settles within about 1 us from its initial condition (the
+largest drift of mean VOUT between the last two microseconds was 0.06 mV at
+ss_cold and ff_hot), so the steady and bounce benches measure the last of
+three microseconds. The model bench keeps 4 us, because its 1 mA run at
+ss_cold settles more slowly. At tt the 0.1 ns step moved no figure of the
+steady and bounce benches by more than 0.4 % against 0.05 ns, and the 0.2 ns
+step of the start-up bench moved VOUT at ss_cold by 0.04 mV.
+
+The whole CI run is given below with each core count, each on a clean clone
+with an empty HOME.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cores
+     - Wall time
+     - kordo spec check
+     - kordo faults
+   * - commit 1353e25, `taskset -c 0,1`
+     - 2
+     - 1806 s
+     - 1340 s
+     - 385 s

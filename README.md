@@ -19,7 +19,7 @@ The clock enters the non-overlap generator, whose two phases drive the plate dri
                                             RGL, RGR, MAL, MAR)  --> VOUT
 ```
 
-Each plate driver divides its final pull-up and pull-down into four segments, which a poly-MIM delay line turns on about 1.6 ns apart at tt and which all turn off together, so that both plate edges are ramped and the falling plate leads. At each clock edge the outgoing side's UP is cleared at once, and its turn-off PMOS ties the transfer gate to VOUT before either plate moves. The incoming side's turn-off PMOS is released only once its own plate is up, and its transfer gate then falls through the gate resistor.
+Each plate driver divides its final pull-up and pull-down into four segments, which a poly-MIM delay line turns on about 1.6 ns apart at tt and which all turn off together, so that both plate edges are ramped. A poly resistor slows the start of the pull-up, so that the falling plate leads by at least 1.2 ns at mid-swing even at the fs corner, where the pull-down NMOS is the weak device. At each clock edge the outgoing side's UP is cleared at once, and its turn-off PMOS ties the transfer gate to VOUT before either plate moves. The incoming side's turn-off PMOS is released only once its own plate is up, and its transfer gate then falls through the gate resistor.
 
 The macro has four pins, listed below.
 
@@ -34,37 +34,37 @@ The macro has four pins, listed below.
 
 The datasheet, doc/datasheet.md, gives every figure at each corner with its source and run, the load curves, the comparison with the conventional doubler, the real-number model's records and the area. This section sums it up.
 
-The table below gives each row of the specification with its worst figure over the corners it names, from `signoff run signoff/kordo.toml` on commit a174e81, and the same figures again in CI on commit 7dd0f49. In those runs the level shifter, booster and transfer stage are simulated from their extracted layouts (capacitance only), and the non-overlap generator, the plate drivers, the flying capacitors and the wires between blocks are schematics with junction areas and estimated loads. Signoff therefore calls every figure a schematic one; it is extracted for the three drawn blocks and schematic for the rest.
+The table below gives each row of the specification with its worst figure over the corners it names, from `signoff run signoff/kordo.toml` in the CI run of commit 1353e25 on a clean clone. In that run the level shifter, booster and transfer stage are simulated from their extracted layouts (capacitance only), and the non-overlap generator, the plate drivers, the flying capacitors and the wires between blocks are schematics with junction areas and estimated loads. Signoff therefore calls every figure a schematic one; it is extracted for the three drawn blocks and schematic for the rest.
 
 | Row | Figure | Limit | Corners | Status |
 |-----|-------:|------:|---------|--------|
-| vout_typical | 3.185 V | at least 3.1 V | tt, VDD 1.7 V, 0.5 mA | met |
-| vout | 3.160 V (ss_cold) | at least 3.1 V | all three, VDD 1.7 V, 0.5 mA | met |
-| startup | 2.65 us (ss_cold) | at most 10 us | all three, VDD 1.7 V, 0.5 mA | met |
-| efficiency | 74.1 % | at least 60 % | tt, VDD 2.5 V, 0.5 mA | met |
-| reverse_charge | 0.463 pC (ss_cold) | at most 2 pC | all three, VDD 2.5 V, 0.5 mA | met |
-| idle_current | 0.309 mA | at most 0.5 mA | tt, VDD 2.5 V, no load | met |
-| bounce_ratio | 0.450 | at most 0.6 | tt, VDD 2.5 V, 0.5 mA | met |
-| bounce_ratio_corners (stretch) | 0.467 (ff_hot) | at most 0.6 | all three | met |
-| bounce_ratio_mismatch (stretch) | 0.457 (sample 2 of 8) | at most 0.6 | tt, eight fixed seeds | met |
-| model_agreement | 1.08 % (ss_cold) | at most 3 % | all three, corner supply, 0.5 mA | met |
+| vout_typical | 3.184 V | at least 3.1 V | tt, VDD 1.7 V, 0.5 mA | met |
+| vout | 3.158 V (ss_cold) | at least 3.1 V | all three, VDD 1.7 V, 0.5 mA | met |
+| startup | 2.64 us (ss_cold) | at most 10 us | all three, VDD 1.7 V, 0.5 mA | met |
+| efficiency | 73.9 % | at least 60 % | tt, VDD 2.5 V, 0.5 mA | met |
+| reverse_charge | 0.474 pC (ss_cold) | at most 2 pC | all three, VDD 2.5 V, 0.5 mA | met |
+| idle_current | 0.311 mA | at most 0.5 mA | tt, VDD 2.5 V, no load | met |
+| bounce_ratio | 0.504 | at most 0.6 | tt, VDD 2.5 V, 0.5 mA | met |
+| bounce_ratio_corners (stretch) | 0.534 (ff_hot) | at most 0.6 | all three | met |
+| bounce_ratio_mismatch (stretch) | 0.511 (sample 8 of 8) | at most 0.6 | tt, eight fixed seeds | met |
+| model_agreement | 0.976 % (ss_cold) | at most 3 % | all three, corner supply, 0.5 mA | met |
 
 The project adds rows of its own, from the design review, listed below.
 
 | Row | Figure | Limit | Corners | Status |
 |-----|-------:|------:|---------|--------|
-| bounce_ratio_cycle | 0.450 | at most 0.6 | tt, VDD 2.5 V, 0.5 mA | met |
-| device_voltage | 5.18 V (ss_cold, no load) | at most 5.5 V | all three, VDD 2.5 V, no load and 0.5 mA | met |
-| plate_lead | 1.405 ns (ss_cold, 2.5 V) | at least 1.2 ns | all three, VDD 1.7 V and 2.5 V, 0.5 mA | met |
+| bounce_ratio_cycle | 0.504 | at most 0.6 | tt, VDD 2.5 V, 0.5 mA | met |
+| device_voltage | 5.19 V (ss_cold, no load) | at most 5.5 V | all three, VDD 2.5 V, no load and 0.5 mA | met |
+| plate_lead | 1.860 ns (ff_hot, 2.5 V) | at least 1.2 ns | all three, VDD 1.7 V and 2.5 V, 0.5 mA | met |
 
-The corners are tt (2.1 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high resistance, low capacitance) and ff_hot (ff, 2.5 V, 85 C, low resistance, high capacitance). A row that names a supply runs at that supply at every corner. The whole-cycle bounce ratio guards the windowed one against a peak after the 10 ns window, and the lead bound comes from the sweep in doc/notes/lead_window.md. The bounce of both netlists peaks 7.2 ns to 8.5 ns after the clock edge. The conventional doubler's bounce depends strongly on its plate timing. Swept over the ramp and lead of its plates (doc/notes/fairness.md), its lowest bounce with the peak inside the window is 22.6 mV, against which Kordo's 20.3 mV (schematic) gives 0.90, so the bounce advantage holds only against the shared driver. The start-up sends 1.2 nC to 1.4 nC into the substrate through the transfer PMOS drains (doc/notes/substrate.md), above the 1 nC allowed, and the corner crossings miss the lead row at fs (doc/notes/crossings.md). Each of these is listed in signoff/pending. The plan's 4 ns to 6 ns plate ramps and the 10 ns end of the rising plate at ss_cold are not reached (doc/notes/plates.md). doc/design_review.rst holds the review findings and what covers each.
+The corners are tt (2.1 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high resistance, low capacitance) and ff_hot (ff, 2.5 V, 85 C, low resistance, high capacitance). A row that names a supply runs at that supply at every corner. The whole-cycle bounce ratio guards the windowed one against a peak after the 10 ns window, and the lead bound comes from the sweep in doc/notes/lead_window.md. The bounce of both netlists peaks 7.7 ns to 9.1 ns after the clock edge. The plan's detector on the falling plate held the lead but moved the conventional doubler's bounce after the window, so a fixed slowing of the pull-up start holds the lead at the fs crossings instead (doc/notes/lead_fs.md). The conventional doubler's bounce depends strongly on its plate timing. Swept over the ramp and lead of its plates (doc/notes/fairness.md), its lowest bounce with the peak inside the window is 22.0 mV, against which Kordo's 22.6 mV (schematic) gives 1.03, so the bounce advantage holds only against the shared driver. The corner crossings (doc/notes/crossings.md) meet every row of the specification, with the plate lead at least 1.60 ns, but the bounce ratio reads 0.605 at sf and the booster 71 ohm at fs and -40 C. The start-up sends 1.2 nC to 1.4 nC into the substrate through the transfer PMOS drains (doc/notes/substrate.md), above the 1 nC allowed. Each of these is listed in signoff/pending. The plan's 4 ns to 6 ns plate ramps and the 10 ns end of the rising plate at ss_cold are not reached (doc/notes/plates.md). doc/design_review.rst holds the review findings and what covers each.
 
-The level shifter, booster and transfer stage are drawn by layout/core.tcl from the kit's device generators, and each is signed off alone on its extracted layout by a configuration of its own, with zero DRC errors and an LVS match. The table below gives their areas and rows at each corner, from `signoff run` on signoff/level_shifter.toml, signoff/booster.toml and signoff/transfer.toml, with the schematic figure beside them. The drawn core covers 4325 um2 in these three cells. The flying capacitors, the plate drivers and the non-overlap generator are not drawn.
+The level shifter, booster and transfer stage are drawn by layout/core.tcl from the kit's device generators, and each is signed off alone on its extracted layout by a configuration of its own, with zero DRC errors and an LVS match. The table below gives their areas and rows at each corner, from `signoff run` on signoff/level_shifter.toml, signoff/booster.toml and signoff/transfer.toml, with the schematic figure beside them. The drawn core covers 4456 um2 in these three cells, and these figures come from the CI run of commit 1353e25. The booster is sized for fs at 27 C and 1.7 V, where its NMOS is weakest (doc/notes/switches.md). The flying capacitors, the plate drivers and the non-overlap generator are not drawn.
 
 | Block | Area | Row | Limit | tt | ss_cold | ff_hot | Schematic | Status |
 |-------|-----:|-----|------:|---:|--------:|-------:|----------:|--------|
 | level_shifter | 442.9 um2 | delay_fall, into a 100 um PMOS gate at VOUT = 2 VDD | at most 1.5 ns | 0.730 ns | 1.044 ns | 0.641 ns | 0.947 ns at ss_cold | met |
-| booster | 1035.5 um2 | r_on, gate at 2 VDD - 0.3 V | at most 55 ohm | 16.56 ohm | 54.45 ohm | 12.99 ohm | 54.31 ohm at ss_cold | met |
+| booster | 1166.7 um2 | r_on, gate at 2 VDD - 0.3 V | at most 55 ohm | 13.80 ohm | 45.38 ohm | 10.82 ohm | 45.3 ohm at ss_cold, 53.8 ohm at fs | met |
 | transfer | 2846.6 um2 | tau_on | 5 ns to 8 ns at tt | 6.44 ns | 6.61 ns | 6.21 ns | 5.63 ns at tt | met |
 
 The picture below shows the three cells, from `make plots`, which generated it.
@@ -79,10 +79,10 @@ On a fresh machine two commands do all the set-up and work. Each installs tclsh 
 
 | Command      | What it does |
 |--------------|--------------|
-| `make`       | main job: the start-up and steady benches at the typical corner, printing their figures and rows; it exits non-zero when a row at tt is missed |
+| `make`       | main job: draws the layouts, then runs the start-up and steady benches at the typical corner, printing their figures and rows; it exits non-zero when a row at tt is missed |
 | `make check` | the tests of the project's own measurements and the layout, then `signoff run` on signoff/kordo.toml and on each drawn block's configuration, over every corner; this is the test command that CI runs |
 
-`bash .ci/run` on a clean clone with an empty HOME took 957 s on eight cores (commit 7dd0f49), of which the kordo spec check, with the model bench, took 707 s and its two planted faults 184 s. It ended SIGNOFF PASS for kordo and for each drawn block, and every planted fault was caught.
+`bash .ci/run` on a clean clone with an empty HOME took 1806 s restricted to two cores (`taskset -c 0,1`, commit 1353e25, while other runs used the remaining cores), of which the kordo spec check, with the model bench, took 1340 s and its two planted faults 385 s. It ended SIGNOFF PASS for kordo and for each drawn block, and every planted fault was caught. doc/design_review.rst gives the time of each bench.
 
 Other targets are listed below. The records run outside CI, and their results are kept in the notes under doc/notes and in the datasheet.
 
@@ -93,8 +93,9 @@ Other targets are listed below. The records run outside CI, and their results ar
 | `make plots` | the layout picture |
 | `make model` | the model bench at the three corners, with a Verilator lint of the model |
 | `make loadstep`, `make spectrum` | the model's millisecond load steps and output spectrum, with their plots |
+| `make loadstep-compare` | a load step from 0.5 mA to 1 mA in the transistors beside the model's, at each corner |
 | `make curves` | the load sweep, start-up and die VDD runs behind the datasheet's curves (about an hour on one core) |
-| `make crossings`, `make fairness`, `make substrate` | the corner crossings, the conventional doubler's bounce sweep and the start-up run with the substrate PNP |
+| `make crossings`, `make fairness`, `make substrate` | the corner crossings (about 32 minutes with `CROSSINGS="--jobs 3"`; `CROSSINGS="--only bounce --corners fs"` runs a part), the conventional doubler's bounce sweep and the start-up run with the substrate PNP |
 | `make blocks CORNER=ss_cold` | every block bench in bench/blocks at one corner |
 | `tclsh scripts/lead_sweep.tcl CORNER GAP START ...` | the lead sweep |
 

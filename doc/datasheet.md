@@ -4,7 +4,7 @@
 
 Kordo is an on-chip cross-coupled switched-capacitor voltage doubler in SKY130 for a battery-powered microcontroller. It lifts a 1.7 V to 2.5 V supply to about twice that for analog-mux and sampling-switch gates, and gives 3.1 V or more at 0.5 mA from 1.7 V. Two 300 pF MIM flying capacitors are pumped in anti-phase at 5 MHz. Every device is a g5v0d10v5 transistor, a res_high_po resistor or a cap_mim_m3_1 capacitor, since VOUT reaches 5 V.
 
-The doubler switches break-before-make with gate-slope reduction. A res_high_po resistor in series with each transfer-PMOS gate slows its turn-on, and a turn-off PMOS, driven from a level shifter on VOUT, ties that gate to VOUT and so bypasses the resistor. Both transfer devices are held off across every plate edge, and the plate edges themselves are ramped by divided drivers. Against a conventional doubler built from the same blocks with the same plate driver, die VDD bounces less than half as much, the idle current is less than half, and the efficiency is higher. Against the conventional doubler's best plate timing the bounce advantage shrinks to about 10 % (section 6).
+The doubler switches break-before-make with gate-slope reduction. A res_high_po resistor in series with each transfer-PMOS gate slows its turn-on, and a turn-off PMOS, driven from a level shifter on VOUT, ties that gate to VOUT and so bypasses the resistor. Both transfer devices are held off across every plate edge, and the plate edges themselves are ramped by divided drivers, with the falling plate leading the rising one by at least 1.2 ns at mid-swing. Against a conventional doubler built from the same blocks with the same plate driver, die VDD bounces about half as much, the idle current is less than half, and the efficiency is higher. Against the conventional doubler's best plate timing the bounce advantage is gone (section 6).
 
 The block diagram shows the signal flow from the clock to VOUT.
 
@@ -50,48 +50,48 @@ The signed-off corners are tt (tt, 2.1 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high
 
 ## 4 Electrical characteristics
 
-Every figure in this section comes from `signoff run signoff/kordo.toml` on commit a174e81, whose circuits are those of the present release, unless a column says otherwise. The CI run of commit 7dd0f49 gave the same figures to the printed digit and the model row beside them. In those runs the level shifter, booster and transfer stage are simulated from their extracted layouts (capacitance only), and the non-overlap generator, the plate drivers, the flying capacitors and the wires between blocks are schematics with junction areas and estimated loads. The source column reads "extracted core" for such runs, and sign-off itself calls them schematic figures because the plate drivers and the non-overlap generator are not drawn. The table gives the specification's rows (Kordo specification, section 6) at each signed-off corner.
+Every figure in this section comes from `signoff run signoff/kordo.toml` in the CI run of commit 1353e25 on a clean clone, unless a column says otherwise. In that run the level shifter, booster and transfer stage are simulated from their extracted layouts (capacitance only), and the non-overlap generator, the plate drivers, the flying capacitors and the wires between blocks are schematics with junction areas and estimated loads. The source column reads "extracted core" for such runs, and sign-off itself calls them schematic figures because the plate drivers and the non-overlap generator are not drawn. The table gives the specification's rows (Kordo specification, section 6) at each signed-off corner.
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Source |
 |-----------|------------|------:|---:|--------:|-------:|--------|
-| VOUT | VDD 1.7 V, 0.5 mA | at least 3.1 V | 3.185 V | 3.160 V | 3.203 V | extracted core |
-| Start-up, 0 V to 90 % of VOUT | VDD 1.7 V, 0.5 mA | at most 10 us | 2.34 us | 2.65 us | 2.16 us | extracted core |
-| Reverse charge per edge | VDD 2.5 V, 0.5 mA | at most 2 pC | 0.446 pC | 0.463 pC | 0.421 pC | extracted core |
-| No-load input current | VDD 2.5 V | at most 0.5 mA (tt) | 0.309 mA | 0.295 mA | 0.328 mA | extracted core |
-| Efficiency | VDD 2.5 V, 0.5 mA | at least 60 % (tt) | 74.1 % | 74.6 % | 73.2 % | extracted core |
-| Bounce ratio, windowed | VDD 2.5 V, 0.5 mA | at most 0.6 (tt; stretch elsewhere) | 0.450 | 0.450 | 0.467 | extracted core |
-| Bounce ratio, eight mismatch samples | VDD 2.5 V, 0.5 mA, tt | at most 0.6 (stretch) | 0.446 to 0.457 | | | extracted core |
-| Model VOUT against the transistors | corner supply, 0.5 mA | at most 3 % | 0.035 % | 1.077 % | 0.012 % | model against extracted core, CI run of commit 7dd0f49 |
+| VOUT | VDD 1.7 V, 0.5 mA | at least 3.1 V | 3.184 V | 3.158 V | 3.202 V | extracted core |
+| Start-up, 0 V to 90 % of VOUT | VDD 1.7 V, 0.5 mA | at most 10 us | 2.33 us | 2.64 us | 2.14 us | extracted core |
+| Reverse charge per edge | VDD 2.5 V, 0.5 mA | at most 2 pC | 0.452 pC | 0.474 pC | 0.423 pC | extracted core |
+| No-load input current | VDD 2.5 V | at most 0.5 mA (tt) | 0.311 mA | 0.297 mA | 0.328 mA | extracted core |
+| Efficiency | VDD 2.5 V, 0.5 mA | at least 60 % (tt) | 73.9 % | 74.4 % | 73.1 % | extracted core |
+| Bounce ratio, windowed | VDD 2.5 V, 0.5 mA | at most 0.6 (tt; stretch elsewhere) | 0.504 | 0.496 | 0.534 | extracted core |
+| Bounce ratio, eight mismatch samples | VDD 2.5 V, 0.5 mA, tt | at most 0.6 (stretch) | 0.496 to 0.511 | | | extracted core |
+| Model VOUT against the transistors | corner supply, 0.5 mA | at most 3 % | 0.031 % | 0.976 % | 0.013 % | model against extracted core |
 
 The project holds three more rows of its own, from the design review, which the table below gives at the same corners.
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Source |
 |-----------|------------|------:|---:|--------:|-------:|--------|
-| Bounce ratio, whole cycle | VDD 2.5 V, 0.5 mA | at most 0.6 (tt) | 0.450 | 0.450 | 0.467 | extracted core |
-| Largest PMOS gate voltage | VDD 2.5 V, no load | at most 5.5 V | 5.08 V | 5.18 V | 5.03 V | extracted core |
-| Plate lead at mid-swing | VDD 2.5 V, 0.5 mA | at least 1.2 ns | 1.443 ns | 1.405 ns | 1.445 ns | extracted core |
-| Plate lead at mid-swing | VDD 1.7 V, 0.5 mA | at least 1.2 ns | 2.836 ns | 3.554 ns | 2.366 ns | extracted core |
+| Bounce ratio, whole cycle | VDD 2.5 V, 0.5 mA | at most 0.6 (tt) | 0.504 | 0.496 | 0.534 | extracted core |
+| Largest PMOS gate voltage | VDD 2.5 V, no load | at most 5.5 V | 5.08 V | 5.19 V | 5.03 V | extracted core |
+| Plate lead at mid-swing | VDD 2.5 V, 0.5 mA | at least 1.2 ns | 1.889 ns | 1.873 ns | 1.860 ns | extracted core |
+| Plate lead at mid-swing | VDD 1.7 V, 0.5 mA | at least 1.2 ns | 3.455 ns | 4.201 ns | 2.949 ns | extracted core |
 
 The steady bench also gives the figures below, which no row binds. They are printed so that a change in the switching can be seen.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Source |
 |-----------|------------|---:|--------:|-------:|--------|
-| Input current | VDD 2.5 V, 0.5 mA | 1.296 mA | 1.281 mA | 1.314 mA | extracted core |
-| Input current | VDD 1.7 V, 0.5 mA | 1.198 mA | 1.193 mA | 1.207 mA | extracted core |
-| Efficiency | VDD 1.7 V, 0.5 mA | 78.2 % | 77.9 % | 78.1 % | extracted core |
-| Turn-off path charge per edge | VDD 2.5 V, 0.5 mA | 4.92 pC | 4.50 pC | 5.41 pC | extracted core |
-| Booster back-conduction per edge | VDD 2.5 V, 0.5 mA | 1.60 pC | 1.18 pC | 2.39 pC | extracted core |
-| Booster back-conduction per edge | VDD 2.5 V, no load | 3.00 pC | 2.31 pC | 3.94 pC | extracted core |
-| Plate ramp, rising and falling (10 % to 90 %) | VDD 2.5 V, 0.5 mA | 2.37, 3.03 ns | 2.34, 2.80 ns | 2.34, 3.17 ns | extracted core |
-| Rising plate at 90 %, after the clock edge | VDD 1.7 V, 0.5 mA | 13.2 ns | 14.9 ns | 12.0 ns | extracted core |
-| Die VDD bounce, Kordo and conventional | VDD 2.5 V, 0.5 mA | 21.8, 48.3 mV | 27.6, 61.4 mV | 17.2, 36.8 mV | extracted core |
-| Time of the largest deviation after the clock edge, Kordo and conventional | VDD 2.5 V, 0.5 mA | 8.35, 7.57 ns | 8.07, 7.25 ns | 8.54, 7.89 ns | extracted core |
+| Input current | VDD 2.5 V, 0.5 mA | 1.299 mA | 1.284 mA | 1.316 mA | extracted core |
+| Input current | VDD 1.7 V, 0.5 mA | 1.202 mA | 1.197 mA | 1.211 mA | extracted core |
+| Efficiency | VDD 1.7 V, 0.5 mA | 77.9 % | 77.6 % | 77.8 % | extracted core |
+| Turn-off path charge per edge | VDD 2.5 V, 0.5 mA | 5.21 pC | 4.78 pC | 5.73 pC | extracted core |
+| Booster back-conduction per edge | VDD 2.5 V, 0.5 mA | 1.11 pC | 0.95 pC | 1.45 pC | extracted core |
+| Booster back-conduction per edge | VDD 2.5 V, no load | 2.21 pC | 1.83 pC | 2.93 pC | extracted core |
+| Plate ramp, rising and falling (10 % to 90 %) | VDD 2.5 V, 0.5 mA | 2.61, 3.04 ns | 2.51, 2.82 ns | 2.66, 3.27 ns | extracted core |
+| Rising plate at 90 %, after the clock edge | VDD 1.7 V, 0.5 mA | 14.0 ns | 15.6 ns | 12.7 ns | extracted core |
+| Die VDD bounce, Kordo and conventional | VDD 2.5 V, 0.5 mA | 24.1, 47.8 mV | 29.3, 59.1 mV | 19.2, 36.0 mV | extracted core |
+| Time of the largest deviation after the clock edge, Kordo and conventional | VDD 2.5 V, 0.5 mA | 8.89, 8.13 ns | 8.57, 7.70 ns | 9.12, 8.57 ns | extracted core |
 
-The normalised load at the specification point is I_norm = I_load / (C_f f) = 0.5 mA / (300 pF x 5 MHz) = 0.33. The output resistance that the model takes from the transistors at the corner supply is 322 ohm at tt, 465 ohm at ss_cold and 280 ohm at ff_hot, against the specification's estimate of about 330 ohm for the flying capacitors' slow-switching resistance alone (Kordo specification, section 3). V_oc lies 40 mV to 50 mV below 2 VDD, so the pair is a straight-line fit from no load to 1 mA, not a split of the losses.
+The normalised load at the specification point is I_norm = I_load / (C_f f) = 0.5 mA / (300 pF x 5 MHz) = 0.33. The output resistance that the model takes from the transistors at the corner supply is 323 ohm at tt, 459 ohm at ss_cold and 281 ohm at ff_hot, against the specification's estimate of about 330 ohm for the flying capacitors' slow-switching resistance alone (Kordo specification, section 3). V_oc lies 40 mV to 50 mV below 2 VDD, so the pair is a straight-line fit from no load to 1 mA, not a split of the losses.
 
 ## 5 Load and maximum load
 
-VOUT and efficiency against load come from the steady bench at each corner, one run a point, from `make curves` on commit 8dfc099 (the circuits of this release), with the three drawn blocks extracted. The table gives the figures behind the curves of section 8. A run that did not settle (mean VOUT drifting 2 mV or more between its last two microseconds) gives no figure, and the table says so.
+VOUT and efficiency against load come from the steady bench at each corner, one run a point, from `make curves` on commit 8dfc099, with the three drawn blocks extracted. Those circuits precede the widened booster and the pull-up start resistor, which moved VOUT at 0.5 mA by 2 mV or less (section 4), and the sweep was not rerun. The table gives the figures behind the curves of section 8. A run that did not settle (mean VOUT drifting 2 mV or more between its last two microseconds) gives no figure, and the table says so.
 
 | Corner | VDD | 0 mA | 0.25 mA | 0.5 mA | 1 mA | 1.5 mA | 2 mA |
 |--------|----:|-----:|--------:|-------:|-----:|-------:|-----:|
@@ -108,40 +108,50 @@ At 1.7 V the doubler stops regulating between 1.0 mA and 1.5 mA. As VOUT falls, 
 
 ## 6 Comparison with the conventional doubler
 
-The conventional doubler is the same netlist with a plain transfer stage, with no gate resistor and no turn-off PMOS, and it shares every other block, the plate driver included. The table gives both at tt and VDD 2.5 V. The bounce figures come from the bounce bench of the sign-off run on commit a174e81, and the conventional doubler's supply figures from `signoff sim bench/records/comparison.toml conventional --corner tt --at vdd=2.5` (and `--at iload=0`) on commit 8dfc099, with the level shifter and booster extracted and the plain transfer stage as a schematic.
+The conventional doubler is the same netlist with a plain transfer stage, with no gate resistor and no turn-off PMOS, and it shares every other block, the plate driver included. The table gives both at tt and VDD 2.5 V. The bounce figures come from the bounce bench of the CI run of commit 1353e25, and the conventional doubler's supply figures from `signoff sim bench/records/comparison.toml conventional --corner tt --at vdd=2.5 --at iload=0,5e-4` on the same commit, with the level shifter and booster extracted and the plain transfer stage as a schematic.
 
 | Parameter | Conditions | Kordo | Conventional | Ratio |
 |-----------|------------|------:|-------------:|------:|
-| Die VDD bounce, windowed | 0.5 mA | 21.8 mV | 48.3 mV | 0.450 |
-| Die VDD bounce, whole cycle | 0.5 mA | 21.8 mV | 48.3 mV | 0.450 |
-| No-load input current | no load | 0.309 mA | 0.754 mA | 0.41 |
-| Efficiency | 0.5 mA | 74.1 % | 57.3 % | |
-| VOUT | 0.5 mA | 4.797 V | 4.683 V | |
+| Die VDD bounce, windowed | 0.5 mA | 24.1 mV | 47.8 mV | 0.504 |
+| Die VDD bounce, whole cycle | 0.5 mA | 24.1 mV | 47.8 mV | 0.504 |
+| No-load input current | no load | 0.311 mA | 0.841 mA | 0.37 |
+| Efficiency | 0.5 mA | 73.9 % | 54.8 % | |
+| VOUT | 0.5 mA | 4.796 V | 4.658 V | |
 
-The shared plate driver could suit Kordo and not the conventional doubler. The conventional doubler's bounce was therefore swept over its plates' ramp and lead, in copies of the plate driver, at tt, 2.5 V and 0.5 mA with every block as a schematic (doc/notes/fairness.md, `make fairness` on commit ca7c8e4). Its bounce moves by a factor of four over that sweep, and the product setting lies near its worst. The table gives Kordo's bounce at the product setting (20.3 mV on schematics) against the conventional doubler's lowest values.
+The shared plate driver could suit Kordo and not the conventional doubler. The conventional doubler's bounce was therefore swept over its plates' ramp and lead, in copies of the plate driver, at tt, 2.5 V and 0.5 mA with every block as a schematic (doc/notes/fairness.md, `make fairness` on commit 1353e25). Its bounce moves by a factor of ten over that sweep, and the product setting lies near its worst. The table gives Kordo's bounce at the product setting (22.6 mV on schematics) against the conventional doubler's lowest values.
 
 | Conventional reference | Conventional bounce | Ratio |
 |------------------------|--------------------:|------:|
-| product setting, the specification's comparison | 49.0 mV | 0.41 |
-| lowest windowed figure with its peak inside the 10 ns window | 22.6 mV | 0.90 |
-| lowest whole-cycle figure | 20.9 mV | 0.97 |
-| lowest windowed figure (peak at 11.8 ns, after the window) | 11.6 mV | 1.75 |
+| product setting, the specification's comparison | 48.5 mV | 0.467 |
+| lowest windowed figure with its peak inside the 10 ns window | 22.0 mV | 1.03 |
+| lowest whole-cycle figure | 22.0 mV | 1.03 |
+| lowest windowed figure (peak at 12.2 ns, after the window) | 5.0 mV | 4.56 |
 
-Against a conventional doubler whose plate driver is tuned for it, Kordo's bounce advantage is therefore small. The specification's bounce row compares the two netlists with the same driver, and it is met. The lower bounce ratio against the conventional doubler's best is not met and is listed as open (section 11). The sweep measured the bounce only, so the conventional doubler's idle current and efficiency with a driver tuned for it are not known.
+Against a conventional doubler whose plate driver is tuned for it, Kordo's bounce is therefore no lower. The specification's bounce row compares the two netlists with the same driver, and it is met. The lower bounce ratio against the conventional doubler's best is not met and is listed as open (section 11). The sweep measured the bounce only, so the conventional doubler's idle current and efficiency with a driver tuned for it are not known.
 
 ## 7 Real-number model
 
-The real-number SystemVerilog model (model/kordo_model.sv) represents the doubler as an open-circuit voltage behind an output resistance, delivering its charge in packets at twice the clock frequency into the output capacitance, with the quiescent current and a decaying die VDD bounce at each clock edge. Its parameters come from transistor runs at the same corner at no load and 1 mA, and its VOUT at 0.5 mA is compared with a third transistor run (section 4). doc/notes/model.md gives its equations and the source of each parameter.
+The real-number SystemVerilog model (model/kordo_model.sv) represents the doubler as an open-circuit voltage behind an output resistance, delivering its charge in packets at twice the clock frequency into the output capacitance and the pumping flying capacitor, with the quiescent current and a decaying die VDD bounce at each clock edge. Each packet corrects the error of VOUT at the clock edge through the larger of R_out and the flying capacitor's slow-switching resistance, so a load step recovers as the transistors do. Its parameters come from transistor runs at the same corner at no load and 1 mA, with the flying capacitor's value from a charged copy of one array, and its VOUT at 0.5 mA is compared with a third transistor run (section 4). doc/notes/model.md gives its equations and the source of each parameter.
 
-The model carries the records that are too long for transistor runs. The table gives the load steps of `make loadstep` (0 to 0.5 mA, to 1 mA and back to 0 over 1.4 ms) on commit ff20efb with the parameters of commit f2d6b0d. Each settled level lies within 0.1 mV of V_oc - R_out I_load.
+A step of the load from 0.5 mA to 1 mA was run in the transistors (drawn core extracted) and in the model at each corner's supply, from `make loadstep-compare` on commit 004b4da, whose circuits precede the widened booster and the pull-up start resistor. The table gives the step of the cycle mean, the time to settle within 1 mV and the factor by which the error shrinks each half period.
+
+| Corner | Step, model and transistors | Settling to 1 mV, model and transistors | Decay per half period, model and transistors |
+|--------|-----------------------------|-----------------------------------------|----------------------------------------------|
+| tt | 161.0, 162.6 mV | 1.15, 1.15 us | 0.625, 0.628 |
+| ss_cold | 232.4, 266.3 mV | 1.55, 2.75 us | 0.696, 0.820 |
+| ff_hot | 139.8, 140.5 mV | 1.15, 1.15 us | 0.625, 0.625 |
+
+At tt and ff_hot the flying capacitor sets the recovery, and the model follows the transistors. At ss_cold the transistors' output resistance grows with load, so the model's straight line through no load and 1 mA gives a step 13 % short that settles about 1.2 us early.
+
+The model carries the records that are too long for transistor runs. The table gives the load steps of `make loadstep` (0 to 0.5 mA, to 1 mA and back to 0 over 1.4 ms) on commit 004b4da. Each settled level lies within 0.1 mV of V_oc - R_out I_load.
 
 | Corner | VOUT at 0, 0.5, 1 mA | Settling to 1 mV after a step | Largest excursion, ripple included |
 |--------|----------------------|------------------------------:|-----------------------------------:|
-| tt | 4.158, 3.997, 3.836 V | 0.5 us | 334 mV |
-| ss_cold | 3.358, 3.126, 2.894 V | 0.7 us | 467 mV |
-| ff_hot | 4.952, 4.812, 4.673 V | 0.5 us | 292 mV |
+| tt | 4.158, 3.997, 3.836 V | 1.1 us to 1.3 us | 322 mV |
+| ss_cold | 3.358, 3.126, 2.894 V | 1.5 us to 1.7 us | 465 mV |
+| ff_hot | 4.952, 4.812, 4.673 V | 1.1 us to 1.3 us | 280 mV |
 
-The output spectrum at 0.5 mA (`make spectrum`) holds the ripple at twice the clock frequency and its harmonics. The 10 MHz line reads -37.8 dBV in the model against -37.5 dBV in the transistors at tt, -38.2 against -36.1 dBV at ss_cold and -38.4 against -38.6 dBV at ff_hot. From 20 MHz up the model reads up to 20 dB below the transistors, so it is used for the fundamental only. Nothing appears at the clock frequency itself. ngspice's devices are silent in transient, so these runs have no noise floor, and a noise figure could only be an estimate from a .noise analysis, which was not run.
+The output spectrum at 0.5 mA (`make spectrum`, commit 004b4da) holds the ripple at twice the clock frequency and its harmonics. The 10 MHz line reads -38.2 dBV in the model against -37.5 dBV in the transistors at tt, -38.2 against -36.1 dBV at ss_cold and -38.9 against -38.6 dBV at ff_hot. From 20 MHz up the model reads up to 32 dB below the transistors, so it is used for the fundamental only. Nothing appears at the clock frequency itself. ngspice's devices are silent in transient, so these runs have no noise floor, and a noise figure could only be an estimate from a .noise analysis, which was not run.
 
 ## 8 Curves
 
@@ -161,7 +171,7 @@ The curves below come from the runs named in sections 5 to 7. Each picture names
 
 ## 9 Reliability
 
-Every gate-source and gate-drain voltage stays at or below 5.18 V at 2.5 V at the three corners (section 4), and at or below 5.04 V at the crossings (doc/notes/crossings.md), against the 5.5 V rating of the g5v0d10v5 devices. The pump nodes reach 5.01 V at most.
+Every gate-source and gate-drain voltage stays at or below 5.19 V at 2.5 V at the three corners (section 4), and at or below 5.07 V at the crossings (doc/notes/crossings.md), against the 5.5 V rating of the g5v0d10v5 devices. The pump nodes reach 5.01 V at most.
 
 Each p+ drain in the VOUT well is the emitter of a vertical PNP into the substrate. With the kit's pnp_05v5 placed at each of them (doc/notes/substrate.md, `make substrate` on commits ca7c8e4 and 98fd90c, every block as a schematic), the table gives the substrate charge of a start-up at 1.7 V and 0.5 mA and of steady operation at 2 mA.
 
@@ -183,9 +193,9 @@ The level shifter, booster and transfer stage are drawn by layout/core.tcl, with
 | Part | Area | Basis |
 |------|-----:|-------|
 | level shifter (one of two) | 442.9 um2 | drawn |
-| booster | 1035.5 um2 | drawn |
+| booster | 1166.7 um2 | drawn |
 | transfer stage | 2846.6 um2 | drawn |
-| drawn core, one cell each | 4325 um2 | drawn |
+| drawn core, one cell each | 4456 um2 | drawn |
 | second level shifter | 443 um2 | drawn cell, repeated |
 | flying capacitors, 2 x 165 MIM units of 30 um x 30 um at a 31 um pitch | 317,000 um2 | estimate |
 | plate drivers and non-overlap generator | about 6,000 um2 | estimate |
@@ -201,14 +211,18 @@ signoff/pending lists every row not yet met and every part not yet built, each w
 
 | Item | Figure | Target |
 |------|--------|--------|
-| substrate_wells | 1.20 nC (tt) and 1.39 nC (ss_cold) of substrate charge per start-up; 0.65 nC and 0.68 nC in a schematic trial of switched wells | at most 1 nC, with the transfer wells switched in the drawn stage |
-| fairness_ratio | 0.90 against the conventional doubler's lowest in-window bounce | at most 0.6 |
-| crossing_plate_lead | 1.13 ns at fs and -40 C, 2.5 V | at least 1.2 ns |
-| crossing_back_conduction | 2.39 pC at ff_hot, 0.5 mA; 3.94 pC at no load | at most 2 pC |
-| crossing_booster_ron | 64.5 ohm at fs, 27 C, 1.7 V | at most 55 ohm |
-| crossing_not_run | block benches at fs and -40 C, bounce at the crossings, mismatch at the crossings | to be run |
-| plate_ramp | 2.2 ns to 3.1 ns | 4 ns to 6 ns (plan) |
-| plate_rise_end | 14.7 ns at ss_cold, 1.7 V | within 10 ns (plan) |
-| model_records | load steps and spectrum not compared with transistors; harmonics above 20 MHz up to 20 dB low | compared |
+| enable_standby | EN, its clock gate and the standby state not built | standby current at most 1 uA, shortest phase at least 95 ns, wake within 1 us |
+| clock_1mhz | the 1 MHz mode not run | VOUT at least 3.1 V at 0.1 mA, idle current at most 0.1 mA |
+| substrate_wells | 1.20 nC (tt) and 1.39 nC (ss_cold) of substrate charge per start-up, release 1 count | at most 1 nC, with the transfer wells switched in the drawn stage |
+| overload_rated_load | the 10 ohm short and its recovery not run; rated load 0.75 mA from release 1 | every device within 5.5 V, VOUT back at 3.1 V within 10 us |
+| bounce_best_timing | 1.03 against the conventional doubler's lowest in-window and whole-cycle bounce | at most 0.6 |
+| drawn_plate_driver, drawn_nonoverlap, drawn_flying_cap | not drawn | drawn, DRC and LVS clean, extracted inside kordo |
+| conventional_transfer_drawn | the conventional doubler's transfer stage is a schematic in the bounce rows | drawn like Kordo's |
+| crossing_bounce_ratio | 0.605 at sf, 2.5 V | at most 0.6 |
+| crossing_booster_ron | 71.1 ohm at fs, -40 C, 1.7 V | at most 55 ohm |
+| crossing_back_conduction | 2.93 pC at ff_hot, 2.5 V, no load | at most 2 pC |
+| plate_ramp | 2.4 ns to 3.3 ns | 4 ns to 6 ns (plan) |
+| plate_rise_end | 15.6 ns at ss_cold, 1.7 V | within 10 ns (plan) |
+| model_records | load step at ss_cold 13 % short of the transistors' and settling 1.2 us early; harmonics above 20 MHz up to 32 dB low | compared and matched |
 
-The corners were crossed outside CI at ss 85 C, ff -40 C, ff 85 C at 1.7 V, sf, fs and with the passive corners swapped (doc/notes/crossings.md). Every row of the specification holds there, with VOUT of 3.150 V at ss and 85 C as the lowest. Three planted faults are caught by `signoff run` (CI run of commit 7dd0f49): a flying capacitor at half its size (the vout row, 3.084 V at ss_cold; the same patch raises the model's R_out at tt from 322 ohm to 430 ohm and its ripple at 1 mA from 90 mV to 140 mV, from `signoff sim signoff/kordo.toml model --corner tt` on a patched copy of commit 7dd0f49), the left turn-off PMOS wired across its gate resistor in the layout and schematic alike (the reverse_charge row, 23 pC to 28 pC per edge), and a gate-resistor segment shorted by metal in the layout (LVS of the transfer stage). The macro holds no synthesised logic, so no logic bench or logic fault applies.
+The corners were crossed outside CI at ss 85 C, ff -40 C, ff 85 C at 1.7 V, sf, fs (27 C and -40 C) and with the passive corners swapped, with the bounce bench at each and eight mismatch samples at fs and -40 C (doc/notes/crossings.md, `make crossings` on commit 1353e25). Every row of the specification holds there, with VOUT of 3.149 V at ss and 85 C as the lowest and a plate lead of at least 1.60 ns. Three planted faults are caught by `signoff run` (CI run of commit 1353e25): a flying capacitor at half its size (the vout row, 3.081 V at ss_cold; in release 1 the same patch raised the model's R_out at tt from 322 ohm to 430 ohm and its ripple at 1 mA from 90 mV to 140 mV, from `signoff sim signoff/kordo.toml model --corner tt` on a patched copy of commit 7dd0f49), the left turn-off PMOS wired across its gate resistor in the layout and schematic alike (the reverse_charge row, 31.0 pC to 37.1 pC per edge), and a gate-resistor segment shorted by metal in the layout (LVS of the transfer stage). The macro holds no synthesised logic, so no logic bench or logic fault applies.

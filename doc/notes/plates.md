@@ -6,7 +6,7 @@ The non-overlap generator is a cross-coupled NAND pair on VDD. PH1 is the AND of
 
 Each final device of the plate driver is divided into four segments. A delay line of three stages, each a res_high_po resistor (0.35 um by 8 um, about 8.5 kohm) into a 7 um by 7 um MIM capacitor followed by one inverter, reaches the segments one after another, about 1.6 ns apart at tt. Each pull-up segment is driven by a NAND of the buffered PU and its tap, and each pull-down segment by a NOR of the inverted PD and its inverted tap, so all segments of one side turn off together as soon as PU or PD falls. The driver has no gate resistor, because the conventional netlist shares it.
 
-The first segments are small, so that the plate is moved by a few milliamperes of saturation current and the supply current rises in steps. The rising plate cannot move while the booster device on its own side is on, so it starts only once the falling pump node has dropped by about one threshold. This sets the lead, which therefore follows the falling pump node rather than a fixed delay.
+The first segments are small, so that the plate is moved by a few milliamperes of saturation current and the supply current rises in steps. The rising plate cannot move while the booster device on its own side is on, so it starts only once the falling pump node has dropped by about one threshold. This sets the lead, which therefore follows the falling pump node rather than a fixed delay. A res_high_po resistor in series with the PMOS that lifts the buffered PU slows the pull-up's start by about 0.4 ns more at tt, which keeps the lead above 1.2 ns at fs, where the pull-down NMOS is the weak device (doc/notes/lead_fs.md).
 
 UP is a latch, set once PU is high and the plate has passed a sense threshold skewed high, and cleared when PU falls. UPB is a NAND of PU and UP. It rises one gate after PU falls, so the break starts at once, and it falls only after UP has risen, so the level shifter never has one internal node floating while its input falls.
 
@@ -19,9 +19,12 @@ The table lists the segment widths (L = 0.5 um) and the reason for each.
 | pull-up PMOS | 8, 16, 40, 246 | small first steps set the ramp current, the last one completes 53 ohm at ss_cold |
 | pull-down NMOS | 12, 8, 12, 38 | a strong first step moves the falling pump node early, 53 ohm in all at ss_cold |
 | delay stage | 8.5 kohm, 0.1 pF | about 1.6 ns a step at tt, 2.5 ns at ss_cold |
+| pull-up start resistor | 2.8 kohm into the segment gates and the line | lead 1.64 ns at fs and -40 C, 2.5 V, against 1.13 ns without it |
 | dead-time RC | 2.7 kohm, 0.2 pF | t_d 2.73 ns at ss_cold against 1.81 ns + 0.5 ns needed |
 
 ## 3 Figures
+
+The figures of this section come from the driver before the pull-up start resistor. The lead note (doc/notes/lead_fs.md) and the README give the present ones.
 
 The table gives schematic figures from `signoff sim signoff/kordo.toml steady --corner C --at vdd=V` at 0.5 mA (idle current at no load), `signoff sim signoff/kordo.toml bounce --corner C --samples 0`, `signoff sim signoff/kordo.toml startup --corner ss_cold` and `tclsh scripts/blockbench.tcl plate_ron C`. t_d and the break time come from the block bench plates and a copy of the steady bench that measures them.
 
