@@ -5,9 +5,9 @@
 .subckt booster VDD PUMPL PUMPR VSS
 
 * Recharge switches
-XM1L  PUMPL PUMPR VDD VSS  sky130_fd_pr__nfet_g5v0d10v5  l=0.5 w=350 nf=10
-+     ad=50.75 as=60.9 pd=352.9 ps=423.48     $ 54 ohm at ss_cold with VGS 1.4 V, VSB 1.7 V
-XM1R  PUMPR PUMPL VDD VSS  sky130_fd_pr__nfet_g5v0d10v5  l=0.5 w=350 nf=10
-+     ad=50.75 as=60.9 pd=352.9 ps=423.48     $ mirror of XM1L
+XM1L  PUMPL PUMPR VDD VSS  sky130_fd_pr__nfet_g5v0d10v5  l=0.5 w=420 nf=12
++     ad=60.9 as=71.05 pd=423.48 ps=494.06    $ 54 ohm at fs, 27 C with VGS 1.4 V, VSB 1.7 V, where the NMOS is weakest
+XM1R  PUMPR PUMPL VDD VSS  sky130_fd_pr__nfet_g5v0d10v5  l=0.5 w=420 nf=12
++     ad=60.9 as=71.05 pd=423.48 ps=494.06    $ mirror of XM1L
 
 .ends booster

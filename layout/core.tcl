@@ -222,8 +222,8 @@ proc write_cell {name} {
 # gate rises on the device's outer side to the opposite pump strap.
 
 proc booster {} {
-    set width   350
-    set fingers 10
+    set width   420
+    set fingers 12
     set length  0.5
 
     new_cell booster
