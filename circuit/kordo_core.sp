@@ -8,8 +8,8 @@
 * Clock phases and plate drivers
 * ------------------------------------------------------------------
 Xnonoverlap CLK PH1 PH2 VDD VSS nonoverlap
-Xplatel     PH1 PH2 PLATEL UPL UPBL VDD VSS plate_driver
-Xplater     PH2 PH1 PLATER UPR UPBR VDD VSS plate_driver
+Xplatel     PH1 PH2 PLATEL PLATER UPL UPBL VDD VSS plate_driver
+Xplater     PH2 PH1 PLATER PLATEL UPR UPBR VDD VSS plate_driver
 
 * wire loads (estimate)
 CWPH1   PH1    VSS  30f

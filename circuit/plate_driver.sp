@@ -2,41 +2,46 @@
 * plate_driver.sp  Segmented flying-capacitor plate driver
 * ------------------------------------------------------------------
 
-.subckt plate_driver PU PD PLATE UP UPB VDD VSS
+.subckt plate_driver PU PD PLATE OPPOSITE UP UPB VDD VSS
 
 * ------------------------------------------------------------------
-* Input buffers
+* Pull-down input buffers
 * ------------------------------------------------------------------
-Xpbn     pub      PU       VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58  $ light load on the phase line
-Xpbp     pub      PU       VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
-Xpfn     puf      pub      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58  $ four segment gates and the delay line
-Xpfp     puf      pub      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8     l=0.5         ad=2.32   as=2.32   pd=16.58   ps=16.58
 Xdbn     pdb      PD       VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58  $ four segment gates
 Xdbp     pdb      PD       VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8     l=0.5         ad=2.32   as=2.32   pd=16.58   ps=16.58
 Xdfn     pdf      pdb      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58  $ delay line only
 Xdfp     pdf      pdb      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8     l=0.5         ad=2.32   as=2.32   pd=16.58   ps=16.58
 
 * ------------------------------------------------------------------
+* Opposite plate detector and pull-up start
+* ------------------------------------------------------------------
+* The pull-up starts only once the opposite plate has fallen through
+* mid-swing, so the lead follows the falling plate and not the skew of
+* the pull-up PMOS against the pull-down NMOS. PU alone raises startb,
+* so every segment still turns off three gates after the phase falls.
+Xdetn    fallen   OPPOSITE VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58  $ trips at 0.39 to 0.52 of VDD over the corners
+Xdetp    fallen   OPPOSITE VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
+Xsbna    startb   PU       startbs VSS sky130_fd_pr__nfet_g5v0d10v5 w=4   l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58  $ light load on the phase line
+Xsbnb    startbs  fallen   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
+Xsbpa    startb   PU       VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
+Xsbpb    startb   fallen   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
+Xstn     start    startb   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58  $ four segment gates and the delay line
+Xstp     start    startb   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8     l=0.5         ad=2.32   as=2.32   pd=16.58   ps=16.58
+
+* ------------------------------------------------------------------
 * Pull-up delay line
 * ------------------------------------------------------------------
-XuR2    puf      ur2      VSS  sky130_fd_pr__res_high_po w=0.35 l=8  $ near 1.1 ns a step
+XuR2    start    ur2      VSS  sky130_fd_pr__res_high_po w=0.35 l=6  $ near 0.8 ns, so the third step follows the start closely
 XuC2    ur2      VSS       sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 Xum2n    um2      ur2      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58  $ one gate a stage, so the RC sets the step
 Xum2p    um2      ur2      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
 Xut2n    ut2      um2      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1     l=0.5         ad=0.29   as=0.29   pd=2.58    ps=2.58
 Xut2p    ut2      um2      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58
 
-XuR3    um2      ur3      VSS  sky130_fd_pr__res_high_po w=0.35 l=8
+XuR3    um2      ur3      VSS  sky130_fd_pr__res_high_po w=0.35 l=8  $ near 1.1 ns
 XuC3    ur3      VSS       sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 Xum3n    um3      ur3      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58
 Xum3p    um3      ur3      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
-
-XuR4    um3      ur4      VSS  sky130_fd_pr__res_high_po w=0.35 l=8
-XuC4    ur4      VSS       sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-Xum4n    um4      ur4      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58
-Xum4p    um4      ur4      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
-Xut4n    ut4      um4      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1     l=0.5         ad=0.29   as=0.29   pd=2.58    ps=2.58
-Xut4p    ut4      um4      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58
 
 * ------------------------------------------------------------------
 * Pull-down delay line
@@ -61,28 +66,26 @@ Xdm4p    dm4      dr4      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5 
 * ------------------------------------------------------------------
 * Pull-up segments
 * ------------------------------------------------------------------
-* Each NAND turns its segment on once the delay line reaches it, and
-* its PMOS on puf turns every segment off together when PU falls.
-* No gate resistor is used, since the conventional netlist shares
-* this driver.
-Xgp1n    gp1      puf      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58  $ first segment on one gate after PU
-Xgp1p    gp1      puf      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=6     l=0.5         ad=1.74   as=1.74   pd=12.58   ps=12.58  $ every segment turns off hard
-Xgp2na   gp2      puf      gp2s VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
-Xgp2nb   gp2s     ut2      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
-Xgp2pa   gp2      puf      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
-Xgp2pb   gp2      ut2      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1     l=0.5         ad=0.29   as=0.29   pd=2.58    ps=2.58
-Xgp3na   gp3      puf      gp3s VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
-Xgp3nb   gp3s     um3      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
-Xgp3pa   gp3      puf      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=6     l=0.5         ad=1.74   as=1.74   pd=12.58   ps=12.58
-Xgp3pb   gp3      um3      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1     l=0.5         ad=0.29   as=0.29   pd=2.58    ps=2.58
-Xgp4na   gp4      puf      gp4s VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10    l=0.5         ad=2.9    as=2.9    pd=20.58   ps=20.58  $ 246 um of segment gate within the step
-Xgp4nb   gp4s     ut4      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10    l=0.5         ad=2.9    as=2.9    pd=20.58   ps=20.58
-Xgp4pa   gp4      puf      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=12    l=0.5         ad=3.48   as=3.48   pd=24.58   ps=24.58  $ turn-off of the largest segment
-Xgp4pb   gp4      ut4      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1     l=0.5         ad=0.29   as=0.29   pd=2.58    ps=2.58
-Xup1     PLATE    gp1      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8     l=0.5         ad=2.32   as=2.32   pd=16.58   ps=16.58  $ first step, a few mA in saturation
-Xup2     PLATE    gp2      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=16    l=0.5  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16  $ second step
+* The first two segments turn on at the start, the others once the
+* delay line reaches them. The PMOS on start turns every segment off
+* together when PU falls. No gate resistor is used, since the
+* conventional netlist shares this driver.
+Xgp1n    gp1      start    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58  $ first segment on one gate after the start
+Xgp1p    gp1      start    VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=6     l=0.5         ad=1.74   as=1.74   pd=12.58   ps=12.58  $ every segment turns off hard
+Xgp2n    gp2      start    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58  $ weaker, so the second segment comes in on a slower gate
+Xgp2p    gp2      start    VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=5     l=0.5         ad=1.45   as=1.45   pd=10.58   ps=10.58
+Xgp3na   gp3      start    gp3s VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
+Xgp3nb   gp3s     ut2      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
+Xgp3pa   gp3      start    VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=6     l=0.5         ad=1.74   as=1.74   pd=12.58   ps=12.58
+Xgp3pb   gp3      ut2      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1     l=0.5         ad=0.29   as=0.29   pd=2.58    ps=2.58
+Xgp4na   gp4      start    gp4s VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10    l=0.5         ad=2.9    as=2.9    pd=20.58   ps=20.58  $ 230 um of segment gate within the step
+Xgp4nb   gp4s     um3      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10    l=0.5         ad=2.9    as=2.9    pd=20.58   ps=20.58
+Xgp4pa   gp4      start    VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=12    l=0.5         ad=3.48   as=3.48   pd=24.58   ps=24.58  $ turn-off of the largest segment
+Xgp4pb   gp4      um3      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1     l=0.5         ad=0.29   as=0.29   pd=2.58    ps=2.58
+Xup1     PLATE    gp1      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=24    l=0.5  nf=2   ad=3.48   as=6.96   pd=24.58   ps=49.16  $ first step, sets how soon the plate passes mid-swing
+Xup2     PLATE    gp2      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=16    l=0.5  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16  $ second step, on a slower gate
 Xup3     PLATE    gp3      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=40    l=0.5  nf=4   ad=5.8    as=8.7    pd=41.16   ps=61.74  $ third step, most of the ramp current
-Xup4     PLATE    gp4      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=246   l=0.5  nf=24  ad=35.67  as=38.642 pd=252.96  ps=274.04  $ whole device 55 ohm at ss_cold, VSG 1.7 V
+Xup4     PLATE    gp4      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=230   l=0.5  nf=23  ad=34.8   as=34.8   pd=246.96  ps=246.96  $ whole device 55 ohm at ss_cold, VSG 1.7 V
 
 * ------------------------------------------------------------------
 * Pull-down segments

@@ -6,10 +6,10 @@
 # Each point runs bench/records/fairness.sp at tt, 2.5 V, 0.5 mA, with
 # a copy of the plate driver under build/records/fairness. RAMP scales
 # the pull-up delay line (resistor length), LEAD is none, up or down
-# followed by a resistor length in um: up delays the pull-up turn-on
-# (falling plate further ahead), down the pull-down turn-on. --reuse
-# keeps a point whose folder already holds a finished run made from
-# the same plate driver copy.
+# followed by a resistor length in um: up delays the opposite plate
+# detector and so the pull-up turn-on (falling plate further ahead),
+# down the pull-down turn-on. --reuse keeps a point whose folder
+# already holds a finished run made from the same plate driver copy.
 
 source [file join [file dirname [info script]] records.tcl]
 
@@ -43,9 +43,9 @@ proc variant {ramp lead path} {
     if {![string is double -strict $ramp] || $ramp <= 0} {
         records::fail "bad ramp scale '$ramp'"
     }
-    set length [format %g [expr {8 * $ramp}]]
-    foreach stage {2 3 4} {
-        set text [edit $text "^(XuR$stage\\s.*\\sl=)8(\\s|\$)" "\\1$length\\2" "XuR$stage"]
+    foreach {stage base} {2 6 3 8} {
+        set length [format %g [expr {$base * $ramp}]]
+        set text [edit $text "^(XuR$stage\\s.*\\sl=)${base}(\\s|\$)" "\\1$length\\2" "XuR$stage"]
     }
 
     if {$lead ne "none"} {
@@ -53,9 +53,9 @@ proc variant {ramp lead path} {
             records::fail "bad lead '$lead', expected none, upL or downL"
         }
         if {$side eq "up"} {
-            set text [edit $text {^(Xpfp\s+)puf(\s+pub\s)} {\1puf_slow\2} Xpfp]
+            set text [edit $text {^(Xdetp\s+)fallen(\s+OPPOSITE\s)} {\1fallen_slow\2} Xdetp]
             set text [edit $text {^(\.ends plate_driver)} \
-                          "Xleadr   puf_slow puf      VSS  sky130_fd_pr__res_high_po w=0.35 l=$rlength\n\\1" ".ends"]
+                          "Xleadr   fallen_slow fallen VSS  sky130_fd_pr__res_high_po w=0.35 l=$rlength\n\\1" ".ends"]
         } else {
             set text [edit $text {^(Xdbn\s+)pdb(\s+PD\s)} {\1pdb_slow\2} Xdbn]
             set text [edit $text {^(\.ends plate_driver)} \

@@ -14,9 +14,10 @@ Vnegate off 0 0
 * One driver per final device
 * ------------------------------------------------------------------
 * The operating point has the delay line settled, so every segment of
-* the asserted side is on.
-Xpullup   on  off plate_up   up_p   upb_p   vdd 0 plate_driver
-Xpulldown off on  plate_down up_n   upb_n   vdd 0 plate_driver
+* the asserted side is on. The opposite plate sits low, which lets the
+* pull-up start.
+Xpullup   on  off plate_up   off up_p   upb_p   vdd 0 plate_driver
+Xpulldown off on  plate_down off up_n   upb_n   vdd 0 plate_driver
 
 * level-shifter inputs, one 30 um NMOS gate and wire each
 Cupp  up_p  0 50f

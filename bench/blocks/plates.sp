@@ -15,8 +15,8 @@ Rclock  clock_source clk 200
 * Blocks under test
 * ------------------------------------------------------------------
 Xphase clk ph1 ph2 vdd 0 nonoverlap
-Xleft  ph1 ph2 platel upl upbl vdd 0 plate_driver
-Xright ph2 ph1 plater upr upbr vdd 0 plate_driver
+Xleft  ph1 ph2 platel plater upl upbl vdd 0 plate_driver
+Xright ph2 ph1 plater platel upr upbr vdd 0 plate_driver
 
 * phase routing to both drivers, estimate
 Cwire1 ph1 0 30f
@@ -99,7 +99,7 @@ let td_rise_ns        = (ph1_rise-ph2_fall)*1e9
 let td_fall_ns        = (ph2_rise-ph1_fall)*1e9
 let lead_ph1_ns       = (left_up-right_down)*1e9
 let lead_ph2_ns       = (right_up-left_down)*1e9
-let seg_step_ns       = (seg4_on-seg1_on)*1e9/3
+let seg_step_ns       = (seg4_on-seg1_on)*1e9/2
 let seg1_delay_ns     = (seg1_on-ph1_rise)*1e9
 let up_set_ns         = (upl_rise-left_up)*1e9
 let upb_clear_ns      = (upbl_rise-ph1_fall)*1e9
