@@ -19,7 +19,7 @@ Xdfp     pdf      pdb      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8     l=0.5 
 * mid-swing, so the lead follows the falling plate and not the skew of
 * the pull-up PMOS against the pull-down NMOS. PU alone raises startb,
 * so every segment still turns off three gates after the phase falls.
-Xdetn    fallen   OPPOSITE VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58  $ trips at 0.39 to 0.52 of VDD over the corners
+Xdetn    fallen   OPPOSITE VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58  $ trips at 0.38 to 0.52 of VDD over the corners
 Xdetp    fallen   OPPOSITE VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
 Xsbna    startb   PU       startbs VSS sky130_fd_pr__nfet_g5v0d10v5 w=4   l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58  $ light load on the phase line
 Xsbnb    startbs  fallen   VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
@@ -31,14 +31,14 @@ Xstp     start    startb   VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8     l=0.5 
 * ------------------------------------------------------------------
 * Pull-up delay line
 * ------------------------------------------------------------------
-XuR2    start    ur2      VSS  sky130_fd_pr__res_high_po w=0.35 l=6  $ near 0.8 ns, so the third step follows the start closely
+XuR2    start    ur2      VSS  sky130_fd_pr__res_high_po w=0.35 l=6  $ third segment 1.6 ns after the first at tt
 XuC2    ur2      VSS       sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 Xum2n    um2      ur2      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58  $ one gate a stage, so the RC sets the step
 Xum2p    um2      ur2      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
 Xut2n    ut2      um2      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1     l=0.5         ad=0.29   as=0.29   pd=2.58    ps=2.58
 Xut2p    ut2      um2      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58
 
-XuR3    um2      ur3      VSS  sky130_fd_pr__res_high_po w=0.35 l=8  $ near 1.1 ns
+XuR3    um2      ur3      VSS  sky130_fd_pr__res_high_po w=0.35 l=8  $ fourth 1.3 ns after the third
 XuC3    ur3      VSS       sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 Xum3n    um3      ur3      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58
 Xum3p    um3      ur3      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58

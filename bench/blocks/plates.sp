@@ -99,7 +99,8 @@ let td_rise_ns        = (ph1_rise-ph2_fall)*1e9
 let td_fall_ns        = (ph2_rise-ph1_fall)*1e9
 let lead_ph1_ns       = (left_up-right_down)*1e9
 let lead_ph2_ns       = (right_up-left_down)*1e9
-let seg_step_ns       = (seg4_on-seg1_on)*1e9/2
+let seg3_after_ns     = (seg3_on-seg1_on)*1e9
+let seg4_after_ns     = (seg4_on-seg1_on)*1e9
 let seg1_delay_ns     = (seg1_on-ph1_rise)*1e9
 let up_set_ns         = (upl_rise-left_up)*1e9
 let upb_clear_ns      = (upbl_rise-ph1_fall)*1e9
@@ -112,6 +113,6 @@ let left_fall_ns      = left_fall*1e9
 let right_rise_ns     = right_rise*1e9
 let right_fall_ns     = right_fall*1e9
 print td_rise_ns td_fall_ns lead_ph1_ns lead_ph2_ns
-print seg1_delay_ns seg_step_ns up_set_ns upb_clear_ns up_clear_ns gap_p_off_n_on_ns
+print seg1_delay_ns seg3_after_ns seg4_after_ns up_set_ns upb_clear_ns up_clear_ns gap_p_off_n_on_ns
 print left_rise_ns left_fall_ns right_rise_ns right_fall_ns plate_delay_ns
 .endc
