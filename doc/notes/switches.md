@@ -10,7 +10,7 @@ The level shifter is a classical cross-coupled stage on VOUT. XMN1 and XMN2 pull
 
 Every switch is sized at ss_cold at the bias it sees in use (Kordo architecture, section 4), with L at the 0.5 um minimum. The arithmetic below scales the ss_cold figures of section 3.
 
-- XM1 reads 54.3 ohm at 350 um, which is 19.0 kohm um. The 55 ohm budget needs 345 um, so ten fingers of 35 um are used.
+- XM1 reads 54.3 ohm at 350 um, which is 19.0 kohm um. The 55 ohm budget needs 345 um, so ten fingers of 35 um were used first. At fs, 27 C and 1.7 V, where the NMOS is weakest, 350 um reads 64.5 ohm (22.6 kohm um), so twelve fingers of 35 um (420 um) are used. They read 53.8 ohm there and 45.3 ohm at ss_cold (`tclsh scripts/blockbench.tcl booster_ron fs vdd=1.7`, schematic). The drawn cell reads 13.8 ohm, 45.4 ohm and 10.8 ohm at tt, ss_cold and ff_hot (`signoff run signoff/booster.toml`, commit f2056dd), 54.0 ohm at fs, 27 C and 1.7 V, and 71.8 ohm at fs, -40 C and 1.7 V (`signoff sim bench/records/booster_crossings.toml booster_ron --corner fs,fs_cold`), extracted. No row binds the last, and holding 55 ohm there would take about 550 um.
 - XM4 reads 54.7 ohm at 592 um, which is 32.4 kohm um. The budget needs 589 um, so sixteen fingers of 37 um are used. XM4 is held at its budget because the reverse charge race grows with its width.
 - The effective gate capacitance C_G is 1.02 pF at tt and 0.96 pF at ss_cold. A tau_on of 6.5 ns at tt asks for 6.4 kohm. Two segments of about 10 squares each, at 325 ohm per square plus contact heads, give RG = 7.0 kohm at tt, so RG x C_G is 7.1 ns at tt and 7.4 ns at ss_cold.
 - The MA budget of 0.1 ns over 0.96 pF allows 104 ohm. XMA reads 87.3 ohm at 420 um, so 352 um would just meet it. Twelve fingers of 35 um (420 um) give 0.084 ns. The margin is kept because the drain junction of XMA itself sits on the gate node and grows with it.
@@ -20,7 +20,7 @@ The device sizes are listed in the table below.
 
 | Block | Device | W (um) | Fingers | Reason |
 |-------|--------|--------|---------|--------|
-| booster | XM1L, XM1R | 350 | 10 | 55 ohm at VGS 1.4 V, VSB 1.7 V, ss_cold |
+| booster | XM1L, XM1R | 420 | 12 | 55 ohm at VGS 1.4 V, VSB 1.7 V, fs at 27 C |
 | transfer | XM4L, XM4R | 592 | 16 | 55 ohm at VSG 1.4 V, ss_cold, and no stronger |
 | transfer | RGL, RGR | 1.41 (L 14 each) | 2 segments | tau_on near 6.6 ns at tt |
 | transfer | XMAL, XMAR | 40 | 1 | small, because its gate charge kicks both pump nodes at every shifter edge (section 6) |
