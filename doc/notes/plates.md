@@ -4,9 +4,9 @@
 
 The non-overlap generator is a cross-coupled NAND pair on VDD. PH1 is the AND of the clock and a delayed complement of PH2, and PH2 the AND of the inverted clock and a delayed complement of PH1. Each phase output drives a res_high_po resistor (0.35 um by 2.5 um) into a 10 um by 10 um MIM capacitor directly, and one inverter returns the delayed complement to the other NAND, so only three gates lie in the dead-time loop. The dead time t_d must be at least the time from the falling phase to the outgoing transfer gate within 0.1 V of VOUT (UPB rise, level shifter, turn-off PMOS) at ss_cold, plus 0.5 ns.
 
-Each final device of the plate driver is divided into four segments. A delay line of three stages, each a res_high_po resistor (0.35 um by 8 um, about 8.5 kohm) into a 7 um by 7 um MIM capacitor followed by one inverter, reaches the segments one after another, about 1.6 ns apart at tt. Each pull-up segment is driven by a NAND of the buffered PU and its tap, and each pull-down segment by a NOR of the inverted PD and its inverted tap, so all segments of one side turn off together as soon as PU or PD falls. The driver has no gate resistor, because the conventional netlist shares it.
+Each final device of the plate driver is divided into four segments. On the pull-down side a delay line of three stages, each a res_high_po resistor (0.35 um by 8 um, about 8.5 kohm) into a 7 um by 7 um MIM capacitor followed by one inverter, reaches the segments one after another, about 1.6 ns apart at tt. Each pull-down segment is driven by a NOR of the inverted PD and its inverted tap, so all segments turn off together as soon as PD falls. The driver has no gate resistor, because the conventional netlist shares it.
 
-The first segments are small, so that the plate is moved by a few milliamperes of saturation current and the supply current rises in steps. The rising plate cannot move while the booster device on its own side is on, so it starts only once the falling pump node has dropped by about one threshold. This sets the lead, which therefore follows the falling pump node rather than a fixed delay.
+The pull-up starts only once the opposite plate, a VDD-domain node, has fallen through mid-swing. An inverter on the opposite plate (the detector) and a NAND with PU give the start signal. The first two pull-up segments turn on with it, and a delay line of two stages (0.35 um by 6 um, then 0.35 um by 8 um) turns on the third and fourth 1.6 ns and 2.9 ns after the first at tt. PU alone raises the NAND's output, so every pull-up segment still turns off three gates after the phase falls. The lead is therefore the detector's delay plus the rising plate's own time to mid-swing, whatever the skew between the pull-up PMOS and the pull-down NMOS. The detector and its figures are described in the lead detector note.
 
 UP is a latch, set once PU is high and the plate has passed a sense threshold skewed high, and cleared when PU falls. UPB is a NAND of PU and UP. It rises one gate after PU falls, so the break starts at once, and it falls only after UP has risen, so the level shifter never has one internal node floating while its input falls.
 
@@ -16,12 +16,16 @@ The table lists the segment widths (L = 0.5 um) and the reason for each.
 
 | Device | Segments (um) | Reason |
 |--------|---------------|--------|
-| pull-up PMOS | 8, 16, 40, 246 | small first steps set the ramp current, the last one completes 53 ohm at ss_cold |
+| pull-up PMOS | 24, 16, 40, 230 | the first two lift the plate from the start, the last one completes 53 ohm at ss_cold |
 | pull-down NMOS | 12, 8, 12, 38 | a strong first step moves the falling pump node early, 53 ohm in all at ss_cold |
-| delay stage | 8.5 kohm, 0.1 pF | about 1.6 ns a step at tt, 2.5 ns at ss_cold |
+| pull-down delay stage | 8.5 kohm, 0.1 pF | about 1.6 ns a step at tt, 2.5 ns at ss_cold |
+| pull-up delay stages | 6.4 kohm and 8.5 kohm, 0.1 pF each | third and fourth segments 1.6 ns and 2.9 ns after the first at tt |
+| detector | NMOS 2 um, PMOS 4 um | trips at 0.38 to 0.52 of VDD over the corners |
 | dead-time RC | 2.7 kohm, 0.2 pF | t_d 2.73 ns at ss_cold against 1.81 ns + 0.5 ns needed |
 
 ## 3 Figures
+
+The figures of this section come from the driver before the opposite plate detector, whose pull-up segments were 8, 16, 40 and 246 um on a three-stage line started by PU. The lead detector note gives the present ones.
 
 The table gives schematic figures from `signoff sim signoff/kordo.toml steady --corner C --at vdd=V` at 0.5 mA (idle current at no load), `signoff sim signoff/kordo.toml bounce --corner C --samples 0`, `signoff sim signoff/kordo.toml startup --corner ss_cold` and `tclsh scripts/blockbench.tcl plate_ron C`. t_d and the break time come from the block bench plates and a copy of the steady bench that measures them.
 
