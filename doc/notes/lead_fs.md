@@ -8,7 +8,7 @@ At the kit's fs corner the pull-down NMOS is the weak device, so the falling pla
 
 The detector is an inverter on the opposite plate, and a NAND of it and PU starts the pull-up. Both netlists share the plate driver, so the conventional doubler gets the detector too. Its falling plate is slow, because its outgoing transfer device still holds the pump node near VOUT and the pull-down has to move the whole flying capacitor. Its rising plate therefore starts 3.3 ns to 3.6 ns after its falling plate, where it started together with it before, and its largest deviation of die VDD moves from 7.6 ns to between 15.8 ns and 21.0 ns after the clock edge. Inside the 10 ns window of the Kordo specification, section 5, the conventional doubler then reads only 4.4 mV to 5.1 mV, and the bounce_ratio row reads 3.96 at tt (3.14 to 4.87 over the corners) against 0.6. The whole-cycle ratio was 0.553.
 
-The table gives the detector's figures from `signoff run signoff/kordo.toml` on the detector driver (commit ad8f600 of its branch), with the level shifter, booster and transfer stage extracted.
+The table gives the detector's figures from `signoff run signoff/kordo.toml` on the detector driver (commit ad8f600, kept in the history by a merge that takes none of its changes), with the level shifter, booster and transfer stage extracted.
 
 | Figure | tt | ss_cold | ff_hot |
 |--------|---:|--------:|-------:|
@@ -48,3 +48,5 @@ The table gives the figures with the resistor, from `signoff run signoff/kordo.t
 | back-conduction at ff_hot, 2.5 V, 0.5 mA (pC) | 1.45 | 2.39 | |
 
 The bounce ratio rises from 0.450 to 0.504 because Kordo's bounce rises from 21.8 mV to 24.1 mV while the conventional doubler's stays near 48 mV.
+
+The resistor sits between VDD and VSS, and the booster was widened without a new device, so no new device has a terminal on VOUT or on a pump node, and the device_voltage row keeps its devices.
