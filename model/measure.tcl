@@ -30,6 +30,17 @@ proc measure::window {time from to args} {
 # and mean. The clock's edges are its crossings of the midpoint between
 # its extremes, interpolated.
 proc measure::cycle_means {time signal clock from to} {
+    set result {}
+    foreach {begin end integral} [edge_integrals $time $signal $clock $from $to rise] {
+        lappend result $begin $end [expr {$integral / ($end - $begin)}]
+    }
+    return $result
+}
+
+# Integral of a signal between successive clock edges (rising ones, or
+# both with "both") between two times, as a flat list of begin, end and
+# integral.
+proc measure::edge_integrals {time signal clock from to edges} {
     lassign [window $time $from $to $signal $clock] time signal clock
     set low [tcl::mathfunc::min {*}$clock]
     set high [tcl::mathfunc::max {*}$clock]
@@ -40,14 +51,19 @@ proc measure::cycle_means {time signal clock from to} {
     set v0 [lindex $signal 0]
     set c0 [lindex $clock 0]
     foreach t1 [lrange $time 1 end] v1 [lrange $signal 1 end] c1 [lrange $clock 1 end] {
-        if {$c0 < $mid && $c1 >= $mid} {
+        if {$edges eq "both"} {
+            set edge [expr {($c0 < $mid) != ($c1 < $mid)}]
+        } else {
+            set edge [expr {$c0 < $mid && $c1 >= $mid}]
+        }
+        if {$edge} {
             set crossing [expr {$t0 + ($mid - $c0) * ($t1 - $t0) / ($c1 - $c0)}]
             if {$crossing > $to + 1e-12} break
             if {$crossing >= $from - 1e-12} {
                 set value [expr {$t1 == $t0 ? $v1 : $v0 + ($crossing - $t0) * ($v1 - $v0) / ($t1 - $t0)}]
                 if {$started} {
                     set sum [expr {$sum + 0.5 * ($previous + $value) * ($crossing - $last)}]
-                    lappend result $begin $crossing [expr {$sum / ($crossing - $begin)}]
+                    lappend result $begin $crossing $sum
                 }
                 set started 1
                 set begin $crossing
@@ -218,44 +234,7 @@ proc measure::step {time signal clock at before after final band} {
 # one entry a half period. Each mean covers both halves of the cycle,
 # so a difference between the two pump sides cancels in it.
 proc measure::period_means {time signal clock from to} {
-    lassign [window $time $from $to $signal $clock] time signal clock
-    set low [tcl::mathfunc::min {*}$clock]
-    set high [tcl::mathfunc::max {*}$clock]
-    set mid [expr {($low + $high) / 2.0}]
-
-    # integral over each half period
-    set halves {}
-    set started 0
-    set t0 [lindex $time 0]
-    set v0 [lindex $signal 0]
-    set c0 [lindex $clock 0]
-    foreach t1 [lrange $time 1 end] v1 [lrange $signal 1 end] c1 [lrange $clock 1 end] {
-        if {($c0 < $mid) != ($c1 < $mid)} {
-            set crossing [expr {$t0 + ($mid - $c0) * ($t1 - $t0) / ($c1 - $c0)}]
-            if {$crossing > $to + 1e-12} break
-            if {$crossing >= $from - 1e-12} {
-                set value [expr {$t1 == $t0 ? $v1 : $v0 + ($crossing - $t0) * ($v1 - $v0) / ($t1 - $t0)}]
-                if {$started} {
-                    set sum [expr {$sum + 0.5 * ($previous + $value) * ($crossing - $last)}]
-                    lappend halves $begin $crossing $sum
-                }
-                set started 1
-                set begin $crossing
-                set last $crossing
-                set previous $value
-                set sum 0.0
-            }
-        }
-        if {$started} {
-            set sum [expr {$sum + 0.5 * ($previous + $v1) * ($t1 - $last)}]
-            set last $t1
-            set previous $v1
-        }
-        set t0 $t1
-        set v0 $v1
-        set c0 $c1
-    }
-
+    set halves [edge_integrals $time $signal $clock $from $to both]
     set result {}
     foreach {begin middle first} [lrange $halves 0 end-3] {next end second} [lrange $halves 3 end] {
         lappend result $begin $end [expr {($first + $second) / ($end - $begin)}]
