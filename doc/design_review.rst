@@ -339,7 +339,7 @@ generator and plate drivers as schematics.
        bounce_ratio read 3.96 (doc/notes/lead_fs.md). A 2.8 kohm resistor
        slows the pull-up start instead: lead 1.86 ns to 1.89 ns at 2.5 V
        at the three corners (CI run of commit 1353e25, extracted) and
-       1.64 ns at fs_cold, bounce_ratio 0.504
+       1.64 ns at fs_cold, bounce_ratio 0.502
    * - DR-25
      - Booster turn-on slope: the bounce step is the end of the falling
        plate caught by a booster already on, and no bypass across a
@@ -430,3 +430,8 @@ with an empty HOME.
      - 1806 s
      - 1340 s
      - 385 s
+   * - commit f2abaaf (circuits and benches of 1353e25), eight cores
+     - 8
+     - 631 s
+     - 423 s
+     - 132 s

@@ -44,7 +44,7 @@ The table below gives each row of the specification with its worst figure over t
 | efficiency | 73.9 % | at least 60 % | tt, VDD 2.5 V, 0.5 mA | met |
 | reverse_charge | 0.474 pC (ss_cold) | at most 2 pC | all three, VDD 2.5 V, 0.5 mA | met |
 | idle_current | 0.311 mA | at most 0.5 mA | tt, VDD 2.5 V, no load | met |
-| bounce_ratio | 0.504 | at most 0.6 | tt, VDD 2.5 V, 0.5 mA | met |
+| bounce_ratio | 0.502 | at most 0.6 | tt, VDD 2.5 V, 0.5 mA | met |
 | bounce_ratio_corners (stretch) | 0.534 (ff_hot) | at most 0.6 | all three | met |
 | bounce_ratio_mismatch (stretch) | 0.511 (sample 8 of 8) | at most 0.6 | tt, eight fixed seeds | met |
 | model_agreement | 0.976 % (ss_cold) | at most 3 % | all three, corner supply, 0.5 mA | met |
@@ -53,7 +53,7 @@ The project adds rows of its own, from the design review, listed below.
 
 | Row | Figure | Limit | Corners | Status |
 |-----|-------:|------:|---------|--------|
-| bounce_ratio_cycle | 0.504 | at most 0.6 | tt, VDD 2.5 V, 0.5 mA | met |
+| bounce_ratio_cycle | 0.502 | at most 0.6 | tt, VDD 2.5 V, 0.5 mA | met |
 | device_voltage | 5.19 V (ss_cold, no load) | at most 5.5 V | all three, VDD 2.5 V, no load and 0.5 mA | met |
 | plate_lead | 1.860 ns (ff_hot, 2.5 V) | at least 1.2 ns | all three, VDD 1.7 V and 2.5 V, 0.5 mA | met |
 
@@ -82,7 +82,7 @@ On a fresh machine two commands do all the set-up and work. Each installs tclsh 
 | `make`       | main job: draws the layouts, then runs the start-up and steady benches at the typical corner, printing their figures and rows; it exits non-zero when a row at tt is missed |
 | `make check` | the tests of the project's own measurements and the layout, then `signoff run` on signoff/kordo.toml and on each drawn block's configuration, over every corner; this is the test command that CI runs |
 
-`bash .ci/run` on a clean clone with an empty HOME took 1806 s restricted to two cores (`taskset -c 0,1`, commit 1353e25, while other runs used the remaining cores), of which the kordo spec check, with the model bench, took 1340 s and its two planted faults 385 s. It ended SIGNOFF PASS for kordo and for each drawn block, and every planted fault was caught. doc/design_review.rst gives the time of each bench.
+`bash .ci/run` on a clean clone with an empty HOME took 631 s on eight cores (commit f2abaaf, whose circuits and benches are those of 1353e25), of which the kordo spec check took 423 s and its faults 132 s. It took 1806 s restricted to two cores (`taskset -c 0,1`, commit 1353e25, while other runs used the remaining cores), of which the kordo spec check, with the model bench, took 1340 s and its two planted faults 385 s. It ended SIGNOFF PASS for kordo and for each drawn block, and every planted fault was caught. doc/design_review.rst gives the time of each bench.
 
 Other targets are listed below. The records run outside CI, and their results are kept in the notes under doc/notes and in the datasheet.
 

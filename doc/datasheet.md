@@ -59,7 +59,7 @@ Every figure in this section comes from `signoff run signoff/kordo.toml` in the 
 | Reverse charge per edge | VDD 2.5 V, 0.5 mA | at most 2 pC | 0.452 pC | 0.474 pC | 0.423 pC | extracted core |
 | No-load input current | VDD 2.5 V | at most 0.5 mA (tt) | 0.311 mA | 0.297 mA | 0.328 mA | extracted core |
 | Efficiency | VDD 2.5 V, 0.5 mA | at least 60 % (tt) | 73.9 % | 74.4 % | 73.1 % | extracted core |
-| Bounce ratio, windowed | VDD 2.5 V, 0.5 mA | at most 0.6 (tt; stretch elsewhere) | 0.504 | 0.496 | 0.534 | extracted core |
+| Bounce ratio, windowed | VDD 2.5 V, 0.5 mA | at most 0.6 (tt; stretch elsewhere) | 0.502 | 0.496 | 0.534 | extracted core |
 | Bounce ratio, eight mismatch samples | VDD 2.5 V, 0.5 mA, tt | at most 0.6 (stretch) | 0.496 to 0.511 | | | extracted core |
 | Model VOUT against the transistors | corner supply, 0.5 mA | at most 3 % | 0.031 % | 0.976 % | 0.013 % | model against extracted core |
 
@@ -67,7 +67,7 @@ The project holds three more rows of its own, from the design review, which the 
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Source |
 |-----------|------------|------:|---:|--------:|-------:|--------|
-| Bounce ratio, whole cycle | VDD 2.5 V, 0.5 mA | at most 0.6 (tt) | 0.504 | 0.496 | 0.534 | extracted core |
+| Bounce ratio, whole cycle | VDD 2.5 V, 0.5 mA | at most 0.6 (tt) | 0.502 | 0.496 | 0.534 | extracted core |
 | Largest PMOS gate voltage | VDD 2.5 V, no load | at most 5.5 V | 5.08 V | 5.19 V | 5.03 V | extracted core |
 | Plate lead at mid-swing | VDD 2.5 V, 0.5 mA | at least 1.2 ns | 1.889 ns | 1.873 ns | 1.860 ns | extracted core |
 | Plate lead at mid-swing | VDD 1.7 V, 0.5 mA | at least 1.2 ns | 3.455 ns | 4.201 ns | 2.949 ns | extracted core |
@@ -84,7 +84,7 @@ The steady bench also gives the figures below, which no row binds. They are prin
 | Booster back-conduction per edge | VDD 2.5 V, no load | 2.21 pC | 1.83 pC | 2.93 pC | extracted core |
 | Plate ramp, rising and falling (10 % to 90 %) | VDD 2.5 V, 0.5 mA | 2.61, 3.04 ns | 2.51, 2.82 ns | 2.66, 3.27 ns | extracted core |
 | Rising plate at 90 %, after the clock edge | VDD 1.7 V, 0.5 mA | 14.0 ns | 15.6 ns | 12.7 ns | extracted core |
-| Die VDD bounce, Kordo and conventional | VDD 2.5 V, 0.5 mA | 24.1, 47.8 mV | 29.3, 59.1 mV | 19.2, 36.0 mV | extracted core |
+| Die VDD bounce, Kordo and conventional | VDD 2.5 V, 0.5 mA | 24.1, 47.9 mV | 29.3, 59.1 mV | 19.2, 36.0 mV | extracted core |
 | Time of the largest deviation after the clock edge, Kordo and conventional | VDD 2.5 V, 0.5 mA | 8.89, 8.13 ns | 8.57, 7.70 ns | 9.12, 8.57 ns | extracted core |
 
 The normalised load at the specification point is I_norm = I_load / (C_f f) = 0.5 mA / (300 pF x 5 MHz) = 0.33. The output resistance that the model takes from the transistors at the corner supply is 323 ohm at tt, 459 ohm at ss_cold and 281 ohm at ff_hot, against the specification's estimate of about 330 ohm for the flying capacitors' slow-switching resistance alone (Kordo specification, section 3). V_oc lies 40 mV to 50 mV below 2 VDD, so the pair is a straight-line fit from no load to 1 mA, not a split of the losses.
@@ -112,8 +112,8 @@ The conventional doubler is the same netlist with a plain transfer stage, with n
 
 | Parameter | Conditions | Kordo | Conventional | Ratio |
 |-----------|------------|------:|-------------:|------:|
-| Die VDD bounce, windowed | 0.5 mA | 24.1 mV | 47.8 mV | 0.504 |
-| Die VDD bounce, whole cycle | 0.5 mA | 24.1 mV | 47.8 mV | 0.504 |
+| Die VDD bounce, windowed | 0.5 mA | 24.1 mV | 47.9 mV | 0.502 |
+| Die VDD bounce, whole cycle | 0.5 mA | 24.1 mV | 47.9 mV | 0.502 |
 | No-load input current | no load | 0.311 mA | 0.841 mA | 0.37 |
 | Efficiency | 0.5 mA | 73.9 % | 54.8 % | |
 | VOUT | 0.5 mA | 4.796 V | 4.658 V | |

@@ -2,7 +2,7 @@
 
 ## 1 Finding
 
-Kordo and the conventional doubler share one plate driver, so a driver that happened to suit Kordo and not the plain doubler would flatter the bounce ratio. The conventional doubler's bounce was therefore swept over the rising plate's ramp and the plate lead, with the plate driver changed only in copies under build/records/fairness. Its bounce moves by a factor of ten over that sweep, and the product setting lies near its worst. Against the conventional doubler's lowest whole-cycle value, and against its lowest windowed value whose peak falls inside the window, Kordo's ratio is 1.03. The shared driver therefore flatters Kordo, and the specification's bounce row (0.467 on schematics, 0.504 extracted, at the product setting) does not survive this comparison. The sweep was rerun after the pull-up start resistor was added to the driver (doc/notes/lead_fs.md), and the ratio moved from 0.90 to 1.03, because Kordo's own bounce rose from 20.3 mV to 22.6 mV while the conventional doubler's best point fell from 22.6 mV to 22.0 mV.
+Kordo and the conventional doubler share one plate driver, so a driver that happened to suit Kordo and not the plain doubler would flatter the bounce ratio. The conventional doubler's bounce was therefore swept over the rising plate's ramp and the plate lead, with the plate driver changed only in copies under build/records/fairness. Its bounce moves by a factor of ten over that sweep, and the product setting lies near its worst. Against the conventional doubler's lowest whole-cycle value, and against its lowest windowed value whose peak falls inside the window, Kordo's ratio is 1.03. The shared driver therefore flatters Kordo, and the specification's bounce row (0.467 on schematics, 0.502 extracted, at the product setting) does not survive this comparison. The sweep was rerun after the pull-up start resistor was added to the driver (doc/notes/lead_fs.md), and the ratio moved from 0.90 to 1.03, because Kordo's own bounce rose from 20.3 mV to 22.6 mV while the conventional doubler's best point fell from 22.6 mV to 22.0 mV.
 
 ## 2 Method
 

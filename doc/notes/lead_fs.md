@@ -34,19 +34,19 @@ Further trials on the third form changed the gate drivers of the last segments a
 
 ## 4 Fix
 
-A res_high_po resistor (0.35 um by 3 um, about 2.8 kohm) in series with the PMOS that lifts puf slows the pull-up's start and the launch of its delay line, and leaves its turn-off as fast as before. The falling plate then leads by about 0.4 ns more at every corner. The pull-up still starts only after the falling pump node has released its booster device, as in release 1, so the lead keeps following the falling pump node, with a fixed margin on top. A trial with 6 um read 2.06 ns at fs_cold and a bounce ratio of 0.490 at tt, but put Kordo's peak at 9.49 ns, close to the end of the window, so 3 um was kept.
+A res_high_po resistor (0.35 um by 3 um, about 2.8 kohm) in series with the PMOS that lifts puf slows the pull-up's start and the launch of its delay line, and leaves its turn-off as fast as before. The falling plate then leads by about 0.4 ns more at every corner. The pull-up still starts only after the falling pump node has released its booster device, as in release 1, so the lead keeps following the falling pump node, with a fixed margin on top. A trial copy with 6 um read 2.06 ns at fs_cold and a bounce ratio of 0.490 at tt, but put Kordo's peak at 9.49 ns, close to the end of the window, so 3 um was kept.
 
-The table gives the figures with the resistor, from `signoff run signoff/kordo.toml` on commit 1353e25 (level shifter, booster and transfer stage extracted) and from `signoff sim bench/records/crossings.toml steady --corner fs,fs_cold --at vdd=2.5 --at iload=5e-4 --samples 0` for the fs crossings. Release 1 figures are from the README of that release.
+The table gives the figures with the resistor, from `signoff run signoff/kordo.toml` on commit 1353e25 (level shifter, booster and transfer stage extracted) and from `make crossings` on the same commit for the fs crossings. Release 1 figures are from the README of that release.
 
 | Figure | Now | Release 1 | Limit |
 |--------|----:|----------:|------:|
 | lead at 2.5 V, tt, ss_cold, ff_hot (ns) | 1.889, 1.873, 1.860 | 1.443, 1.405, 1.445 | at least 1.2 |
 | lead at 2.5 V, fs and fs_cold (ns) | 1.684, 1.637 | 1.17, 1.13 | at least 1.2 |
-| bounce ratio at tt, windowed and whole cycle | 0.504 | 0.450 | at most 0.6 |
+| bounce ratio at tt, windowed and whole cycle | 0.502 | 0.450 | at most 0.6 |
 | bounce ratio over the corners (stretch) | 0.496 to 0.534 | 0.450 to 0.467 | at most 0.6 |
 | VOUT at ss_cold, 1.7 V (V) | 3.158 | 3.160 | at least 3.1 |
 | back-conduction at ff_hot, 2.5 V, 0.5 mA (pC) | 1.45 | 2.39 | |
 
-The bounce ratio rises from 0.450 to 0.504 because Kordo's bounce rises from 21.8 mV to 24.1 mV while the conventional doubler's stays near 48 mV.
+The bounce ratio rises from 0.450 to 0.502 because Kordo's bounce rises from 21.8 mV to 24.1 mV while the conventional doubler's stays near 48 mV.
 
 The resistor sits between VDD and VSS, and the booster was widened without a new device, so no new device has a terminal on VOUT or on a pump node, and the device_voltage row keeps its devices.
