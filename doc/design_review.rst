@@ -41,7 +41,7 @@ Every figure quoted is a schematic figure from the run named beside it.
        allowed.
      - lead printed by the steady and bounce benches at every corner;
        bench/blocks/plates.sp at sf and fs
-     - superseded: with both transfer devices held off the falling plate must lead (DR-19); the row plate_lead holds it at 1.2 ns or more at every corner and at 1.7 V and 2.5 V; at the crossings the lead falls to 1.13 ns at fs, -40 C and 2.5 V, with 1.61 pC of back-conduction (doc/notes/crossings.md, pending crossing_plate_lead)
+     - superseded: with both transfer devices held off the falling plate must lead (DR-19); the row plate_lead holds it at 1.2 ns or more at every corner and at 1.7 V and 2.5 V; at the crossings the lead is at least 1.64 ns, and 1.60 ns in the worst mismatch sample at fs, -40 C and 2.5 V, since the pull-up start resistor of DR-24 (doc/notes/crossings.md)
    * - DR-3
      - Bounce ratio. Each plate edge draws about 14 pC from die VDD in both
        netlists, while the technique only softens the transfer current
@@ -253,9 +253,10 @@ non-overlap generator and plate drivers as schematics.
        bounce swept over ramp and lead, and the ratio against its lowest
        value reported.
      - sweep outside CI, recorded in the datasheet
-     - open: swept over 12 settings (doc/notes/fairness.md); Kordo's
-       bounce is 0.90 of the conventional doubler's lowest with its peak
-       inside the window, against 0.6 (pending fairness_ratio)
+     - open: swept over 12 settings (doc/notes/fairness.md, rerun on
+       commit 1353e25 after the pull-up start resistor); Kordo's bounce is
+       1.03 of the conventional doubler's lowest with its peak inside the
+       window, against 0.6 (pending bounce_best_timing)
    * - DR-19
      - Timing with the lead: the booster device turns off only after a
        part of the falling swing, so the rising plate must wait, and the
