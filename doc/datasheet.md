@@ -133,15 +133,15 @@ Against a conventional doubler whose plate driver is tuned for it, Kordo's bounc
 
 The real-number SystemVerilog model (model/kordo_model.sv) represents the doubler as an open-circuit voltage behind an output resistance, delivering its charge in packets at twice the clock frequency into the output capacitance and the pumping flying capacitor, with the quiescent current and a decaying die VDD bounce at each clock edge. Each packet corrects the error of VOUT at the clock edge through the larger of R_out and the flying capacitor's slow-switching resistance, so a load step recovers as the transistors do. Its parameters come from transistor runs at the same corner at no load and 1 mA, with the flying capacitor's value from a charged copy of one array, and its VOUT at 0.5 mA is compared with a third transistor run (section 4). doc/notes/model.md gives its equations and the source of each parameter.
 
-A step of the load from 0.5 mA to 1 mA was run in the transistors (drawn core extracted) and in the model at each corner's supply, from `make loadstep-compare` on commit 004b4da, whose circuits precede the widened booster and the pull-up start resistor. The table gives the step of the cycle mean, the time to settle within 1 mV and the factor by which the error shrinks each half period.
+A step of the load from 0.5 mA to 1 mA was run in the transistors (drawn core extracted) and in the model at each corner's supply, from `make loadstep-compare` on commit 1353e25. The table gives the step of the cycle mean, the time to settle within 1 mV and the factor by which the error shrinks each half period.
 
 | Corner | Step, model and transistors | Settling to 1 mV, model and transistors | Decay per half period, model and transistors |
 |--------|-----------------------------|-----------------------------------------|----------------------------------------------|
-| tt | 161.0, 162.6 mV | 1.15, 1.15 us | 0.625, 0.628 |
-| ss_cold | 232.4, 266.3 mV | 1.55, 2.75 us | 0.696, 0.820 |
-| ff_hot | 139.8, 140.5 mV | 1.15, 1.15 us | 0.625, 0.625 |
+| tt | 161.4, 162.7 mV | 1.15, 1.15 us | 0.625, 0.626 |
+| ss_cold | 229.4, 260.2 mV | 1.55, 2.55 us | 0.692, 0.803 |
+| ff_hot | 140.4, 141.2 mV | 1.15, 1.15 us | 0.625, 0.625 |
 
-At tt and ff_hot the flying capacitor sets the recovery, and the model follows the transistors. At ss_cold the transistors' output resistance grows with load, so the model's straight line through no load and 1 mA gives a step 13 % short that settles about 1.2 us early.
+At tt and ff_hot the flying capacitor sets the recovery, and the model follows the transistors. At ss_cold the transistors' output resistance grows with load, so the model's straight line through no load and 1 mA gives a step 12 % short that settles about 1.0 us early.
 
 The model carries the records that are too long for transistor runs. The table gives the load steps of `make loadstep` (0 to 0.5 mA, to 1 mA and back to 0 over 1.4 ms) on commit 004b4da. Each settled level lies within 0.1 mV of V_oc - R_out I_load.
 
@@ -223,6 +223,6 @@ signoff/pending lists every row not yet met and every part not yet built, each w
 | crossing_back_conduction | 2.93 pC at ff_hot, 2.5 V, no load | at most 2 pC |
 | plate_ramp | 2.4 ns to 3.3 ns | 4 ns to 6 ns (plan) |
 | plate_rise_end | 15.6 ns at ss_cold, 1.7 V | within 10 ns (plan) |
-| model_records | load step at ss_cold 13 % short of the transistors' and settling 1.2 us early; harmonics above 20 MHz up to 32 dB low | compared and matched |
+| model_records | load step at ss_cold 12 % short of the transistors' and settling 1.0 us early; harmonics above 20 MHz up to 32 dB low | compared and matched |
 
 The corners were crossed outside CI at ss 85 C, ff -40 C, ff 85 C at 1.7 V, sf, fs (27 C and -40 C) and with the passive corners swapped, with the bounce bench at each and eight mismatch samples at fs and -40 C (doc/notes/crossings.md, `make crossings` on commit 1353e25). Every row of the specification holds there, with VOUT of 3.149 V at ss and 85 C as the lowest and a plate lead of at least 1.60 ns. Three planted faults are caught by `signoff run` (CI run of commit 1353e25): a flying capacitor at half its size (the vout row, 3.081 V at ss_cold; in release 1 the same patch raised the model's R_out at tt from 322 ohm to 430 ohm and its ripple at 1 mA from 90 mV to 140 mV, from `signoff sim signoff/kordo.toml model --corner tt` on a patched copy of commit 7dd0f49), the left turn-off PMOS wired across its gate resistor in the layout and schematic alike (the reverse_charge row, 31.0 pC to 37.1 pC per edge), and a gate-resistor segment shorted by metal in the layout (LVS of the transfer stage). The macro holds no synthesised logic, so no logic bench or logic fault applies.

@@ -120,15 +120,15 @@ VOUT settles within 1.1 us to 1.3 us at tt and ff_hot and 1.5 us to 1.7 us at ss
 
 ## 6 Load step against the transistors
 
-`make loadstep-compare` steps the load from 0.5 mA to 1 mA in a transistor run and in the model at each corner's supply. The transistor run (model/step.sp, through `signoff sim bench/records/model_step.toml step`, with the level shifter, booster and transfer stage extracted) starts from the pumped state at 0.5 mA and steps the load over 1 ns at 4.05 us, half way through a half period, and runs 7 us past the step. The model takes the same schedule with its corner's parameters from section 4. For each, the step is the cycle mean over the microsecond before the step less that over the last microsecond, and either level must hold within 0.2 mV of the microsecond before it. The means over one clock period starting at every clock edge give a figure each half period, in which the difference between the two pump sides cancels. The settling time is the end of the last such period mean more than 1 mV from the final mean, and the decay is the factor by which the error of the period mean shrinks each half period, fitted to its logarithm while it stays above 2 mV. The table below gives the figures from `make loadstep-compare` on commit 004b4da, with the parameters of section 4. The three transistor runs ran side by side and took 322 s.
+`make loadstep-compare` steps the load from 0.5 mA to 1 mA in a transistor run and in the model at each corner's supply. The transistor run (model/step.sp, through `signoff sim bench/records/model_step.toml step`, with the level shifter, booster and transfer stage extracted) starts from the pumped state at 0.5 mA and steps the load over 1 ns at 4.05 us, half way through a half period, and runs 7 us past the step. The model takes the same schedule with its corner's parameters from section 4. For each, the step is the cycle mean over the microsecond before the step less that over the last microsecond, and either level must hold within 0.2 mV of the microsecond before it. The means over one clock period starting at every clock edge give a figure each half period, in which the difference between the two pump sides cancels. The settling time is the end of the last such period mean more than 1 mV from the final mean, and the decay is the factor by which the error of the period mean shrinks each half period, fitted to its logarithm while it stays above 2 mV. The table below gives the figures from `make loadstep-compare` on commit 1353e25, with the widened booster and the pull-up start resistor and the model bench's parameters of that commit. The three transistor runs ran side by side and took 342 s.
 
 | Corner | Step, model (mV) | Step, transistors (mV) | Settling, model (us) | Settling, transistors (us) | Decay, model | Decay, transistors |
 |--------|-----------------:|-----------------------:|---------------------:|---------------------------:|-------------:|-------------------:|
-| tt | 161.0 | 162.6 | 1.15 | 1.15 | 0.625 | 0.628 |
-| ss_cold | 232.4 | 266.3 | 1.55 | 2.75 | 0.696 | 0.820 |
-| ff_hot | 139.8 | 140.5 | 1.15 | 1.15 | 0.625 | 0.625 |
+| tt | 161.4 | 162.7 | 1.15 | 1.15 | 0.625 | 0.626 |
+| ss_cold | 229.4 | 260.2 | 1.55 | 2.55 | 0.692 | 0.803 |
+| ff_hot | 140.4 | 141.2 | 1.15 | 1.15 | 0.625 | 0.625 |
 
-At tt and ff_hot the model's step lies within 1.6 mV and 0.7 mV of the transistors', it settles in the same 1.15 us, and its error shrinks by 0.625 a half period against 0.628 and 0.625. At both corners the flying capacitor limits the recovery, as section 1 describes. At ss_cold the transistors' step is 266 mV, 34 mV more than the model's straight line through no load and 1 mA, because their output resistance grows with load (533 ohm over the step). Their error shrinks by 0.75 in the first half period and by 0.83 after ten, since the transfer devices lose gate drive as VOUT falls. The model, with a single R_out of 465 ohm, shrinks it by 0.696 and settles in 1.55 us against 2.75 us. The model therefore carries the load-step dynamics at tt and ff_hot, and at ss_cold its step is 13 % short and it settles about 1.2 us early.
+At tt and ff_hot the model's step lies within 1.3 mV and 0.8 mV of the transistors', it settles in the same 1.15 us, and its error shrinks by 0.625 a half period against 0.626 and 0.625. At both corners the flying capacitor limits the recovery, as section 1 describes. At ss_cold the transistors' step is 260 mV, 31 mV more than the model's straight line through no load and 1 mA, because their output resistance grows with load (520 ohm over the step). Their error shrinks more slowly as VOUT falls, since the transfer devices lose gate drive. The model, with a single R_out of 459 ohm, shrinks it by 0.692 and settles in 1.55 us against 2.55 us. The model therefore carries the load-step dynamics at tt and ff_hot, and at ss_cold its step is 12 % short and it settles about 1.0 us early. The same record on commit 004b4da, before the booster and driver changes, gave 266.3 mV and 2.75 us for the transistors at ss_cold and agreed as closely at tt and ff_hot.
 
 ## 7 Output spectrum
 
