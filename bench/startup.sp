@@ -4,7 +4,7 @@ kordo start-up from 0 V
 * ------------------------------------------------------------------
 .include ../circuit/kordo.sp
 
-.param vdd=1.7 iload=0.5m
+.param vdd=1.7 iload=0.5m tclk=200n
 .csparam iload={iload}
 
 * ------------------------------------------------------------------
@@ -17,13 +17,16 @@ RPKG    PKG    VDD  0.5
 XDECAP  VDD    VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
 VGROUND VSS    0    0
 
-VCLOCK  CLKSRC 0    PULSE(0 {vdd} 1u 1n 1n 99n 200n)
+VCLOCK  CLKSRC 0    PULSE(0 {vdd} 1u 1n 1n {tclk/2 - 1n} {tclk})
 RCLOCK  CLKSRC CLK  200
+* EN rises with the supply
+VENABLE ENSRC  0    PWL(0 0 1u {vdd})
+RENABLE ENSRC  EN   200
 
 * ------------------------------------------------------------------
 * Doubler and its load
 * ------------------------------------------------------------------
-XDUT    CLK VDD VOUT VSS kordo
+XDUT    CLK EN VDD VOUT VSS kordo
 XOUTCAP VOUT   VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=275
 * sinks iload above 1 V and falls linearly to zero at 0 V
 BLOAD   VOUT   VSS  I = {iload} * min(max(V(VOUT,VSS), 0), 1)

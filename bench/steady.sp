@@ -6,7 +6,7 @@ kordo steady state from the pumped state
 * Xtransfer and Xbooster.
 .include ../circuit/kordo_body.sp
 
-.param vdd=2.5 iload=0.5m
+.param vdd=2.5 iload=0.5m tclk=200n
 .csparam iload={iload}
 .csparam vdd={vdd}
 
@@ -19,8 +19,10 @@ RPKG    PKG    VDD  0.5
 XDECAP  VDD    VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
 VGROUND VSS    0    0
 
-VCLOCK  CLKSRC 0    PULSE(0 {vdd} 100n 1n 1n 99n 200n)
+VCLOCK  CLKSRC 0    PULSE(0 {vdd} {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
 RCLOCK  CLKSRC CLK  200
+VENABLE ENSRC  0    {vdd}
+RENABLE ENSRC  EN   200
 
 * ------------------------------------------------------------------
 * Load
@@ -31,9 +33,10 @@ BLOAD   VOUT   VSS  I = {iload} * min(max(V(VOUT,VSS), 0), 1)
 * ------------------------------------------------------------------
 * Pumped state
 * ------------------------------------------------------------------
-* CLK starts low, so the right plate is up and the left one down.
+* CLK starts low, so the right plate is up and the left one down. The
+* clock gate starts open, as it is while EN is high.
 .ic V(VOUT)={2*vdd - 400*iload - 0.05} V(PUMPL)={vdd} V(PUMPR)={2*vdd}
-+   V(PLATEL)=0 V(PLATER)={vdd}
++   V(PLATEL)=0 V(PLATER)={vdd} V(Xnonoverlap.mst)={vdd}
 
 * ngspice takes a pin by its position: OUTL, OUTR and VOUT of the
 * transfer stage, and the booster's VDD

@@ -1,6 +1,6 @@
 * ------------------------------------------------------------------
 * kordo.sp  Kordo voltage doubler top level
 * ------------------------------------------------------------------
-.subckt kordo CLK VDD VOUT VSS
+.subckt kordo CLK EN VDD VOUT VSS
 .include kordo_body.sp
 .ends kordo

@@ -2,12 +2,12 @@
 * kordo_core.sp  Kordo blocks shared by both top levels
 * ------------------------------------------------------------------
 * Included inside kordo and kordo_conventional, and at the top level
-* of the steady bench, on the nets CLK VDD VOUT VSS.
+* of the steady bench, on the nets CLK EN VDD VOUT VSS.
 
 * ------------------------------------------------------------------
 * Clock phases and plate drivers
 * ------------------------------------------------------------------
-Xnonoverlap CLK PH1 PH2 VDD VSS nonoverlap
+Xnonoverlap CLK EN PH1 PH2 VDD VSS nonoverlap
 Xplatel     PH1 PH2 PLATEL UPL UPBL VDD VSS plate_driver
 Xplater     PH2 PH1 PLATER UPR UPBR VDD VSS plate_driver
 

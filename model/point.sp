@@ -10,7 +10,7 @@
 * Every figure comes from the last window, and the window before it
 * shows that the run has settled. The bench reads the windows from the
 * log. A window must hold whole clock cycles of 200 ns.
-.param tstop=4u window=1u probe_current=100u
+.param tclk=200n tstop=4u window=1u probe_current=100u
 .csparam settle_start={tstop - 2 * window}
 .csparam window_start={tstop - window}
 .csparam window_end={tstop}
@@ -25,8 +25,10 @@ RPKG    PKG    VDD  0.5
 XDECAP  VDD    VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
 VGROUND VSS    0    0
 
-VCLOCK  CLKSRC 0    PULSE(0 {vdd} 100n 1n 1n 99n 200n)
+VCLOCK  CLKSRC 0    PULSE(0 {vdd} {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
 RCLOCK  CLKSRC CLK  200
+VENABLE ENSRC  0    {vdd}
+RENABLE ENSRC  EN   200
 
 * ------------------------------------------------------------------
 * Load
@@ -48,7 +50,7 @@ RFPROBE FPROBE 0    1e12
 * Pumped state
 * ------------------------------------------------------------------
 .ic V(VOUT)={2*vdd - 400*iload - 0.05} V(PUMPL)={vdd} V(PUMPR)={2*vdd}
-+   V(PLATEL)=0 V(PLATER)={vdd} V(CPROBE)={2*vdd - 0.6} V(FPROBE)={vdd - 0.6}
++   V(PLATEL)=0 V(PLATER)={vdd} V(Xnonoverlap.mst)={vdd} V(CPROBE)={2*vdd - 0.6} V(FPROBE)={vdd - 0.6}
 
 .save V(CLK) V(VDD) V(VOUT) I(VSUPPLY) V(CPROBE) V(FPROBE)
 

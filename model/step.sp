@@ -4,7 +4,7 @@ kordo load step from 0.5 mA to 1 mA, from the pumped state
 * ------------------------------------------------------------------
 .include ../circuit/kordo_body.sp
 
-.param vdd=2.1 iload=0.5m istep=1m
+.param vdd=2.1 iload=0.5m istep=1m tclk=200n
 .param tstep=4.05u tafter=7u
 .csparam step_at={tstep}
 .csparam before_from={tstep - 1u}
@@ -20,8 +20,10 @@ RPKG    PKG    VDD  0.5
 XDECAP  VDD    VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
 VGROUND VSS    0    0
 
-VCLOCK  CLKSRC 0    PULSE(0 {vdd} 100n 1n 1n 99n 200n)
+VCLOCK  CLKSRC 0    PULSE(0 {vdd} {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
 RCLOCK  CLKSRC CLK  200
+VENABLE ENSRC  0    {vdd}
+RENABLE ENSRC  EN   200
 
 * ------------------------------------------------------------------
 * Load, stepped over 1 ns half way through a half period
@@ -34,7 +36,7 @@ BLOAD   VOUT   VSS  I = ({iload} + ({istep} - {iload}) * V(STEP)) * min(max(V(VO
 * Pumped state
 * ------------------------------------------------------------------
 .ic V(VOUT)={2*vdd - 400*iload - 0.05} V(PUMPL)={vdd} V(PUMPR)={2*vdd}
-+   V(PLATEL)=0 V(PLATER)={vdd}
++   V(PLATEL)=0 V(PLATER)={vdd} V(Xnonoverlap.mst)={vdd}
 
 .save V(CLK) V(VOUT)
 

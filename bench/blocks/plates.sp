@@ -10,11 +10,13 @@
 Vsupply vdd          0 {vdd}
 Vclock  clock_source 0 pulse(0 {vdd} 5n 1n 1n 99n 200n)
 Rclock  clock_source clk 200
+Venable enable_source 0 {vdd}
+Renable enable_source en 200
 
 * ------------------------------------------------------------------
 * Blocks under test
 * ------------------------------------------------------------------
-Xphase clk ph1 ph2 vdd 0 nonoverlap
+Xphase clk en ph1 ph2 vdd 0 nonoverlap
 Xleft  ph1 ph2 platel upl upbl vdd 0 plate_driver
 Xright ph2 ph1 plater upr upbr vdd 0 plate_driver
 
@@ -40,7 +42,7 @@ Cpumpr   pumpr  0 3p
 Rpumpl   pumpl  pump_source 1k
 Rpumpr   pumpr  pump_source 1k
 Vpump    pump_source 0 {1.5*vdd}
-.ic v(pumpl)={vdd} v(pumpr)={2*vdd}
+.ic v(pumpl)={vdd} v(pumpr)={2*vdd} v(xphase.mst)={vdd}
 
 * ------------------------------------------------------------------
 * Transient and figures

@@ -7,7 +7,7 @@ conventional doubler steady state, supply figures
 .include ../../circuit/kordo_core.sp
 Xtransfer PUMPL PUMPR VOUT VOUT VOUT LSL LSR VDD VSS transfer_conventional
 
-.param vdd=2.5 iload=0.5m
+.param vdd=2.5 iload=0.5m tclk=200n
 .csparam iload={iload}
 
 * ------------------------------------------------------------------
@@ -19,8 +19,10 @@ RPKG    PKG    VDD  0.5
 XDECAP  VDD    VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
 VGROUND VSS    0    0
 
-VCLOCK  CLKSRC 0    PULSE(0 {vdd} 100n 1n 1n 99n 200n)
+VCLOCK  CLKSRC 0    PULSE(0 {vdd} {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
 RCLOCK  CLKSRC CLK  200
+VENABLE ENSRC  0    {vdd}
+RENABLE ENSRC  EN   200
 
 * ------------------------------------------------------------------
 * Load
@@ -32,7 +34,7 @@ BLOAD   VOUT   VSS  I = {iload} * min(max(V(VOUT,VSS), 0), 1)
 * Pumped state
 * ------------------------------------------------------------------
 .ic V(VOUT)={2*vdd - 400*iload - 0.05} V(PUMPL)={vdd} V(PUMPR)={2*vdd}
-+   V(PLATEL)=0 V(PLATER)={vdd}
++   V(PLATEL)=0 V(PLATER)={vdd} V(Xnonoverlap.mst)={vdd}
 
 .save V(VOUT) V(SUPPLY) I(VSUPPLY)
 .option method=gear maxord=2

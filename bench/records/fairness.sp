@@ -7,7 +7,7 @@
 .include ../../circuit/kordo.sp
 .include ../../circuit/kordo_conventional.sp
 
-.param vdd=2.5 iload=0.5m
+.param vdd=2.5 iload=0.5m tclk=200n
 .csparam vdd={vdd}
 
 * ------------------------------------------------------------------
@@ -17,9 +17,11 @@ VSUPK   SUPK   0     {vdd}
 LPKGK   SUPK   PKGK  2n
 RPKGK   PKGK   VDDK  0.5
 XDECAPK VDDK   0     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
-VCLKK   CLKSK  0     PULSE(0 {vdd} 100n 1n 1n 99n 200n)
+VCLKK   CLKSK  0     PULSE(0 {vdd} {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
 RCLKK   CLKSK  CLKK  200
-XK      CLKK VDDK VOUTK 0 kordo
+VENK    ENSK   0     {vdd}
+RENK    ENSK   ENK   200
+XK      CLKK ENK VDDK VOUTK 0 kordo
 XOUTK   VOUTK  0     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=275
 BLOADK  VOUTK  0     I = {iload} * min(max(V(VOUTK), 0), 1)
 
@@ -30,9 +32,11 @@ VSUPC   SUPC   0     {vdd}
 LPKGC   SUPC   PKGC  2n
 RPKGC   PKGC   VDDC  0.5
 XDECAPC VDDC   0     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
-VCLKC   CLKSC  0     PULSE(0 {vdd} 100n 1n 1n 99n 200n)
+VCLKC   CLKSC  0     PULSE(0 {vdd} {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
 RCLKC   CLKSC  CLKC  200
-XC      CLKC VDDC VOUTC 0 kordo_conventional
+VENC    ENSC   0     {vdd}
+RENC    ENSC   ENC   200
+XC      CLKC ENC VDDC VOUTC 0 kordo_conventional
 XOUTC   VOUTC  0     sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=275
 BLOADC  VOUTC  0     I = {iload} * min(max(V(VOUTC), 0), 1)
 
@@ -40,9 +44,9 @@ BLOADC  VOUTC  0     I = {iload} * min(max(V(VOUTC), 0), 1)
 * Pumped state
 * ------------------------------------------------------------------
 .ic V(VOUTK)={2*vdd - 400*iload - 0.05} V(XK.PUMPL)={vdd} V(XK.PUMPR)={2*vdd}
-+   V(XK.PLATEL)=0 V(XK.PLATER)={vdd}
++   V(XK.PLATEL)=0 V(XK.PLATER)={vdd} V(XK.Xnonoverlap.mst)={vdd}
 .ic V(VOUTC)={2*vdd - 400*iload - 0.05} V(XC.PUMPL)={vdd} V(XC.PUMPR)={2*vdd}
-+   V(XC.PLATEL)=0 V(XC.PLATER)={vdd}
++   V(XC.PLATEL)=0 V(XC.PLATER)={vdd} V(XC.Xnonoverlap.mst)={vdd}
 
 .save V(CLKK) V(VDDK) V(VOUTK) V(XK.PLATEL) V(XK.PLATER)
 .save V(CLKC) V(VDDC) V(VOUTC) V(XC.PLATEL) V(XC.PLATER)

@@ -5,7 +5,7 @@
 .include ../../circuit/kordo_body.sp
 .include substrate_pnp.sp
 
-.param vdd=2.5 iload=2m
+.param vdd=2.5 iload=2m tclk=200n
 .csparam vdd={vdd}
 
 * ------------------------------------------------------------------
@@ -17,8 +17,10 @@ RPKG    PKG    VDD  0.5
 XDECAP  VDD    VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
 VGROUND VSS    0    0
 
-VCLOCK  CLKSRC 0    PULSE(0 {vdd} 100n 1n 1n 99n 200n)
+VCLOCK  CLKSRC 0    PULSE(0 {vdd} {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
 RCLOCK  CLKSRC CLK  200
+VENABLE ENSRC  0    {vdd}
+RENABLE ENSRC  EN   200
 
 * ------------------------------------------------------------------
 * Load
@@ -31,7 +33,7 @@ BLOAD   VOUT   VSS  I = {iload} * min(max(V(VOUT,VSS), 0), 1)
 * ------------------------------------------------------------------
 * Output resistance of about 450 ohm at the heavier load
 .ic V(VOUT)={2*vdd - 450*iload - 0.05} V(PUMPL)={vdd} V(PUMPR)={2*vdd}
-+   V(PLATEL)=0 V(PLATER)={vdd}
++   V(PLATEL)=0 V(PLATER)={vdd} V(Xnonoverlap.mst)={vdd}
 
 .option method=gear maxord=2
 .save V(CLK) V(VOUT) V(PUMPL) V(PUMPR) I(VSUBSTRATE)
