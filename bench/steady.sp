@@ -45,31 +45,37 @@ BLOAD   VOUT   VSS  I = {iload} * min(max(V(VOUT,VSS), 0), 1)
 .save V(LSL) V(LSR) V(Xtransfer.GL) V(Xtransfer.GR)
 .save V(Xshiftl.Q) V(Xshiftl.QB) V(Xshiftr.Q) V(Xshiftr.QB)
 
-* The pumped state settles within about 1 us, so the last of three
-* microseconds is measured. A 0.1 ns step moved no figure at tt by more
-* than 0.4 % against 0.05 ns.
+* The run lasts fifteen clock periods and the last five are measured.
+* VOUT settles in a fixed number of periods whatever the clock, since
+* the slow-switching resistance scales with the period. At 5 MHz a
+* 0.1 ns step moved no figure at tt by more than 0.4 % against 0.05 ns,
+* and the step scales with the period too.
+.csparam settle_start={5*tclk}
+.csparam window_start={10*tclk}
+.csparam window_end={15*tclk}
 .option method=gear maxord=2
-.tran 0.1n 3u 0 0.1n
+.tran {tclk/2000} {15*tclk} 0 {tclk/2000}
 
 .control
 run
 
 * settling
-meas tran vout_early avg V(VOUT) from=1u to=2u
-meas tran vout_late  avg V(VOUT) from=2u to=3u
+meas tran vout_early avg V(VOUT) from=$&settle_start to=$&window_start
+meas tran vout_late  avg V(VOUT) from=$&window_start to=$&window_end
 let drift_mv = abs(vout_late - vout_early) * 1e3
 echo "vout_drift_mv = $&drift_mv"
 if drift_mv > 2
-  echo "error: VOUT drifted $&drift_mv mV in the last microsecond, not settled"
+  echo "error: VOUT drifted $&drift_mv mV into the measured window, not settled"
   quit 1
 end
+echo "vout = $&vout_late"
 
 * supply current and efficiency
 let psupply = -V(SUPPLY) * I(VSUPPLY)
 let pload = V(VOUT) * $&iload
-meas tran isupply avg I(VSUPPLY) from=2u to=3u
-meas tran psupply_mean avg psupply from=2u to=3u
-meas tran pload_mean avg pload from=2u to=3u
+meas tran isupply avg I(VSUPPLY) from=$&window_start to=$&window_end
+meas tran psupply_mean avg psupply from=$&window_start to=$&window_end
+meas tran pload_mean avg pload from=$&window_start to=$&window_end
 let iin = -isupply * 1e3
 let efficiency = 100 * pload_mean / psupply_mean
 echo "iin = $&iin"
@@ -77,10 +83,10 @@ echo "efficiency = $&efficiency"
 
 * plate lead, positive while the falling plate leads
 let mid = $&vdd / 2
-meas tran rise_l when V(PLATEL)=$&mid rise=1 from=2u
-meas tran fall_r when V(PLATER)=$&mid fall=1 from=2u
-meas tran rise_r when V(PLATER)=$&mid rise=1 from=2u
-meas tran fall_l when V(PLATEL)=$&mid fall=1 from=2u
+meas tran rise_l when V(PLATEL)=$&mid rise=1 from=$&window_start
+meas tran fall_r when V(PLATER)=$&mid fall=1 from=$&window_start
+meas tran rise_r when V(PLATER)=$&mid rise=1 from=$&window_start
+meas tran fall_l when V(PLATEL)=$&mid fall=1 from=$&window_start
 let lead_ph1_ns = (rise_l - fall_r) * 1e9
 let lead_ph2_ns = (rise_r - fall_l) * 1e9
 let lead_ns = min(lead_ph1_ns, lead_ph2_ns)
@@ -94,8 +100,8 @@ let low = 0.1 * $&vdd
 let high = 0.9 * $&vdd
 let start_up = 0.05 * $&vdd
 let start_down = 0.95 * $&vdd
-meas tran clk_rise when V(CLK)=$&mid rise=1 from=2u
-meas tran clk_fall when V(CLK)=$&mid fall=1 from=2u
+meas tran clk_rise when V(CLK)=$&mid rise=1 from=$&window_start
+meas tran clk_fall when V(CLK)=$&mid fall=1 from=$&window_start
 meas tran ramp_rise_l trig V(PLATEL) val=$&low rise=1 td=clk_rise targ V(PLATEL) val=$&high rise=1 td=clk_rise
 meas tran ramp_fall_r trig V(PLATER) val=$&high fall=1 td=clk_rise targ V(PLATER) val=$&low fall=1 td=clk_rise
 meas tran ramp_rise_r trig V(PLATER) val=$&low rise=1 td=clk_fall targ V(PLATER) val=$&high rise=1 td=clk_fall
@@ -132,8 +138,8 @@ echo "break_ns = $&break_ns"
 echo "race_ns = $&race_ns"
 
 * highest pump voltage
-meas tran pumpl_max max V(PUMPL) from=2u to=3u
-meas tran pumpr_max max V(PUMPR) from=2u to=3u
+meas tran pumpl_max max V(PUMPL) from=$&window_start to=$&window_end
+meas tran pumpr_max max V(PUMPR) from=$&window_start to=$&window_end
 let pump_max = max(pumpl_max, pumpr_max)
 echo "pump_max = $&pump_max"
 
@@ -142,10 +148,10 @@ let v_ma = max(max(abs(V(VOUT) - V(LSL)), abs(V(Xtransfer.GL) - V(LSL))), max(ab
 let v_m4 = max(max(abs(V(VOUT) - V(Xtransfer.GL)), abs(V(PUMPL) - V(Xtransfer.GL))), max(abs(V(VOUT) - V(Xtransfer.GR)), abs(V(PUMPR) - V(Xtransfer.GR))))
 let v_lsl = max(max(abs(V(VOUT) - V(Xshiftl.Q)), abs(V(VOUT) - V(Xshiftl.QB))), max(abs(V(Xshiftl.Q) - V(Xshiftl.QB)), abs(V(LSL) - V(Xshiftl.QB))))
 let v_lsr = max(max(abs(V(VOUT) - V(Xshiftr.Q)), abs(V(VOUT) - V(Xshiftr.QB))), max(abs(V(Xshiftr.Q) - V(Xshiftr.QB)), abs(V(LSR) - V(Xshiftr.QB))))
-meas tran v_turnoff_max max v_ma from=2u to=3u
-meas tran v_transfer_max max v_m4 from=2u to=3u
-meas tran v_shiftl_max max v_lsl from=2u to=3u
-meas tran v_shiftr_max max v_lsr from=2u to=3u
+meas tran v_turnoff_max max v_ma from=$&window_start to=$&window_end
+meas tran v_transfer_max max v_m4 from=$&window_start to=$&window_end
+meas tran v_shiftl_max max v_lsl from=$&window_start to=$&window_end
+meas tran v_shiftr_max max v_lsr from=$&window_start to=$&window_end
 let v_shifter_max = max(v_shiftl_max, v_shiftr_max)
 let v_device_max = max(max(v_turnoff_max, v_transfer_max), v_shifter_max)
 echo "v_shifter_max = $&v_shifter_max"

@@ -8,6 +8,7 @@ The clock enters the non-overlap generator, whose two phases drive the plate dri
 
 ```
  CLK --> nonoverlap --PH1,PH2--> plate_driver L --PLATEL--||CFL--+ PUMPL
+ EN  --> (clock gate)
                                  plate_driver R --PLATER--||CFR--+ PUMPR
                                    |  UPL,UPBL / UPR,UPBR        |
                                    v                             |
@@ -21,11 +22,14 @@ The clock enters the non-overlap generator, whose two phases drive the plate dri
 
 Each plate driver divides its final pull-up and pull-down into four segments, which a poly-MIM delay line turns on about 1.6 ns apart at tt and which all turn off together, so that both plate edges are ramped. A poly resistor slows the start of the pull-up, so that the falling plate leads by at least 1.2 ns at mid-swing even at the fs corner, where the pull-down NMOS is the weak device. At each clock edge the outgoing side's UP is cleared at once, and its turn-off PMOS ties the transfer gate to VOUT before either plate moves. The incoming side's turn-off PMOS is released only once its own plate is up, and its transfer gate then falls through the gate resistor.
 
-The macro has four pins, listed below.
+EN enters a clock gate at the CLK pin, a flop clocked on the falling CLK edge whose output passes CLK to the non-overlap generator. The gate opens and closes only while CLK is low, so every plate phase is whole whenever EN changes. With EN low the pump rests with the right plate up and its transfer device holding VOUT, and every block is static CMOS, so the supply current is leakage and the few femtofarads that CLK still toggles.
+
+The macro has five pins, listed below.
 
 | Pin  | Direction | Range          | Description                                  |
 |------|-----------|----------------|----------------------------------------------|
-| CLK  | input     | 0 to VDD       | 5 MHz clock, 50 % duty                       |
+| CLK  | input     | 0 to VDD       | 5 MHz clock (1 MHz in the low-power mode), 50 % duty |
+| EN   | input     | 0 to VDD       | high to run, low for standby; asynchronous to CLK |
 | VDD  | supply    | 1.7 V to 2.5 V | battery supply, shared with the CPU          |
 | VSS  | ground    | 0 V            | substrate and ground                         |
 | VOUT | output    | about 2 VDD    | 0.5 mA load, on 500 pF of MIM outside the IP |

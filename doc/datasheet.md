@@ -10,6 +10,7 @@ The block diagram shows the signal flow from the clock to VOUT.
 
 ```
  CLK --> nonoverlap --PH1,PH2--> plate_driver L --PLATEL--||CFL--+ PUMPL
+ EN  --> (clock gate)
                                  plate_driver R --PLATER--||CFR--+ PUMPR
                                    |  UPL,UPBL / UPR,UPBR        |
                                    v                             |
@@ -23,25 +24,26 @@ The block diagram shows the signal flow from the clock to VOUT.
 
 ## 2 Pins
 
-The macro has four pins, listed below.
+The macro has five pins, listed below.
 
 | Pin  | Type   | Direction | Minimum | Maximum | Description |
 |------|--------|-----------|--------:|--------:|-------------|
-| CLK  | digital | input    | 0 V     | VDD     | 5 MHz clock, 50 % duty |
+| CLK  | digital | input    | 0 V     | VDD     | 5 MHz clock, or 1 MHz in the low-power mode, 50 % duty |
+| EN   | digital | input    | 0 V     | VDD     | high to run, low for standby, asynchronous to CLK |
 | VDD  | supply | input     | 1.7 V   | 2.5 V   | battery supply, shared with the CPU |
 | VSS  | ground | input     | 0 V     | 0 V     | ground and substrate |
 | VOUT | supply | output    | 0 V     | 5.0 V   | doubled supply, on 500 pF of MIM outside the macro |
 
 ## 3 Operating conditions
 
-The figures of section 4 hold under the conditions below. The bench feeds VDD through a 2 nH, 0.5 ohm package path onto 100 pF of on-die MIM decoupling, and CLK through 200 ohm with 1 ns edges. The load sinks its set current above 1 V and falls linearly to zero at 0 V.
+The figures of section 4 hold under the conditions below. The bench feeds VDD through a 2 nH, 0.5 ohm package path onto 100 pF of on-die MIM decoupling, and CLK and EN each through 200 ohm with 1 ns edges. The load sinks its set current above 1 V and falls linearly to zero at 0 V.
 
 | Parameter | Minimum | Typical | Maximum | Unit |
 |-----------|--------:|--------:|--------:|------|
 | Supply VDD | 1.7 | 2.1 | 2.5 | V |
 | Temperature | -40 | 27 | 85 | C |
 | Process corner | ss | tt | ff | |
-| Clock frequency | | 5 | | MHz |
+| Clock frequency | 1 | 5 | 5 | MHz |
 | Load current | 0 | 0.5 | 0.75 | mA |
 | Output capacitance (outside the macro) | | 500 | | pF |
 | Die decoupling on VDD | | 100 | | pF |
