@@ -37,7 +37,8 @@ puts "model bench at $::env(SIGNOFF_CORNER), VDD $vdd V, $::env(SIGNOFF_TEMP) C"
 # Transistor runs
 # ------------------------------------------------------------------
 # The fit takes no load and 1 mA. The 0.5 mA run is only compared with
-# the model, so that the agreement is not made by construction.
+# the model, so that the agreement is not made by construction. The
+# standby run gives the supply current with EN low and CLK running.
 set points {
     open     0
     full     1e-3
@@ -50,34 +51,44 @@ proc write_file {path text} {
     close $handle
 }
 
-proc simulate {name load} {
+# Writes a deck that includes one of the model's decks after the kit,
+# the cells and the body, with its own parameters, and runs it in a
+# folder of its own. Returns non-zero when ngspice fails.
+proc simulate {name deck title parameters} {
     global dir root
     set folder [file join $dir $name]
     file mkdir $folder
     write_file [file join $folder .spiceinit] "set num_threads=1\n"
-    write_file [file join $folder point.sp] [join [list \
-        "kordo at $load A for the model fit" \
+    write_file [file join $folder run.sp] [join [list \
+        $title \
         ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)" \
         ".include [file join $root circuit kordo_body.sp]" \
-        ".param iload=$load" \
-        ".include [file join $root model point.sp]" \
+        ".param $parameters" \
+        ".include [file join $root model $deck]" \
         ".end" ""] \n]
-    set script "cd '$folder' && OMP_NUM_THREADS=1 exec ngspice -b point.sp > point.log 2>&1"
+    set script "cd '$folder' && OMP_NUM_THREADS=1 exec ngspice -b run.sp > run.log 2>&1"
     return [catch {exec sh -c $script}]
 }
 
-# One run at a time, because signoff already runs a corner a core.
+# One run at a time, because signoff already runs a corner a core. The
+# standby run takes a 1 ns step once the pump has stopped, which moved
+# its figure by less than 0.5 % against 0.1 ns at tt and ff_hot.
 set started [clock seconds]
 set failed {}
 foreach {name load} $points {
-    if {[simulate $name $load]} { lappend failed $name }
+    if {[simulate $name point.sp "kordo at $load A for the model fit" "iload=$load"]} {
+        lappend failed $name
+    }
+}
+if {[simulate standby standby.sp "kordo in standby for the model fit" "step_max=1n"]} {
+    lappend failed standby
 }
 puts [format "ngspice_s = %d" [expr {[clock seconds] - $started}]]
 
-proc figures {name} {
+proc figures {name keys} {
     global dir
-    set path [file join $dir $name point.log]
+    set path [file join $dir $name run.log]
     if {[catch {open $path r} handle]} { fail "cannot read $path" }
     set text [read $handle]
     close $handle
@@ -85,7 +96,7 @@ proc figures {name} {
         if {[regexp -nocase {^\s*error} $line]} { fail "$name run: $line" }
     }
     set result [dict create]
-    foreach key {vout iin_ma vout_drift_mv window_start window_end probe_current} {
+    foreach key $keys {
         if {![regexp -line "^$key = (\\S+)\\s*\$" $text -> value]
                 || ![string is double -strict $value]} {
             fail "$name run printed no number for $key (see $path)"
@@ -96,11 +107,12 @@ proc figures {name} {
 }
 
 foreach name $failed {
-    fail "the ngspice run $name failed (see [file join $dir $name point.log])"
+    fail "the ngspice run $name failed (see [file join $dir $name run.log])"
 }
 foreach {name load} $points {
-    set figure($name) [figures $name]
+    set figure($name) [figures $name {vout iin_ma vout_drift_mv window_start window_end probe_current}]
 }
+set figure(standby) [figures standby {iin_ua iin_drift_pct vout_drift_mv}]
 
 # ------------------------------------------------------------------
 # Fit
@@ -115,6 +127,8 @@ set window_end   [dict get $figure(full) window_end]
 set voc  [dict get $figure(open) vout]
 set rout [expr {($voc - [dict get $figure(full) vout]) / 1e-3}]
 set iq   [expr {[dict get $figure(open) iin_ma] * 1e-3}]
+set iq_standby [expr {[dict get $figure(standby) iin_ua] * 1e-6}]
+if {$iq_standby <= 0} { fail "the standby run drew no supply current ($iq_standby A)" }
 
 # Capacitor copies charged by a known current, the output one with the
 # 0.3 pF output strap of the core
@@ -160,7 +174,8 @@ write_file $parameters [join [list \
     [format "bounce_1ma  = %.6g" $bounce(full)] \
     [format "bounce_tau  = %.6g" $bounce_tau] \
     [format "ring_period = %.6g" $ring_period] \
-    [format "ripple_1ma  = %.6g" $ripple(full)] ""] \n]
+    [format "ripple_1ma  = %.6g" $ripple(full)] \
+    [format "iq_standby  = %.6g" $iq_standby] ""] \n]
 
 # ------------------------------------------------------------------
 # Model at 0.5 mA
@@ -193,7 +208,7 @@ set error_pct [expr {100.0 * abs($vout_model - $vout_transistors) / $vout_transi
 # Figures
 # ------------------------------------------------------------------
 set drift 0.0
-foreach name {open full compared} {
+foreach name {open full compared standby} {
     set drift [expr {max($drift, [dict get $figure($name) vout_drift_mv])}]
 }
 puts [format "vout_drift_mv = %.4f" $drift]
@@ -201,6 +216,8 @@ puts [format "voc = %.5f" $voc]
 puts [format "vout_1ma = %.5f" [dict get $figure(full) vout]]
 puts [format "rout_ohm = %.2f" $rout]
 puts [format "iq_ma = %.4f" [expr {$iq * 1e3}]]
+puts [format "iq_standby_ua = %.4f" [expr {$iq_standby * 1e6}]]
+puts [format "iq_standby_drift_pct = %.3f" [dict get $figure(standby) iin_drift_pct]]
 puts [format "cout_pf = %.2f" [expr {$cout * 1e12}]]
 puts [format "cfly_pf = %.2f" [expr {$cfly * 1e12}]]
 puts [format "bounce_0_mv = %.3f" [expr {$bounce(open) * 1e3}]]

@@ -7,6 +7,7 @@ module kordo_model #(
     parameter real STEP_NS = 0.25
 ) (
     input  logic CLK,
+    input  logic EN,
     input  real  VDD,
     input  real  I_LOAD,
     output real  VOUT,
@@ -26,13 +27,14 @@ module kordo_model #(
     real cfly;          // one flying capacitor (F)
     real fclk;          // clock frequency (Hz)
     real iq;            // no-load supply current (A)
+    real iq_standby;    // supply current with the clock gate closed (A)
     real bounce_0;      // die VDD bounce at no load (V)
     real bounce_1ma;    // die VDD bounce at 1 mA (V)
     real bounce_tau;    // decay of the bounce (s)
     real ring_period;   // ring of the package path (s)
     real ripple_1ma;    // VOUT ripple, peak to peak, at 1 mA (V)
 
-    localparam int COUNT = 12;
+    localparam int COUNT = 13;
     bit [COUNT-1:0] seen;
     bit loaded  = 0;    // parameters read
     bit running = 0;    // supply known, VOUT set
@@ -50,6 +52,8 @@ module kordo_model #(
     real edge_time;
     real edge_load;
     real load;
+    bit  gate_open;             // clock gate flop, EN taken on the falling CLK edge
+    bit  pumping;               // this half cycle began with a gated clock edge
 
     // ------------------------------------------------------------------
     // Parameter file
@@ -76,6 +80,7 @@ module kordo_model #(
             9:  bounce_tau  = value;
             10: ring_period = value;
             11: ripple_1ma  = value;
+            12: iq_standby  = value;
             default: $fatal(1, "kordo_model: no parameter slot %0d", index);
         endcase
     endtask
@@ -94,6 +99,7 @@ module kordo_model #(
             9:  return "bounce_tau";
             10: return "ring_period";
             11: return "ripple_1ma";
+            12: return "iq_standby";
             default: return "?";
         endcase
     endfunction
@@ -143,8 +149,8 @@ module kordo_model #(
         if (rout <= 0.0 || cout <= 0.0 || cfly <= 0.0 || fclk <= 0.0 || bounce_tau <= 0.0
                 || ring_period <= 0.0 || vdd_fit <= 0.0 || voc <= 0.0)
             $fatal(1, "kordo_model: %s: vdd_fit, voc, rout, cout, cfly, fclk, bounce_tau and ring_period must be positive", path);
-        if (iq < 0.0 || ripple_1ma < 0.0 || bounce_0 < 0.0 || bounce_1ma < 0.0)
-            $fatal(1, "kordo_model: %s: iq, ripple and bounce must not be negative", path);
+        if (iq < 0.0 || iq_standby < 0.0 || ripple_1ma < 0.0 || bounce_0 < 0.0 || bounce_1ma < 0.0)
+            $fatal(1, "kordo_model: %s: iq, iq_standby, ripple and bounce must not be negative", path);
 
         // The flying capacitor that is pumping stays on VOUT through its
         // half cycle, so VOUT moves with it.
@@ -200,10 +206,12 @@ module kordo_model #(
         last_time = now;
     endtask
 
+    // Each half cycle carries only the ring of its own edge, and a half
+    // cycle in standby has none.
     task automatic drive_outputs(input real now);
         real since;
-        I_IN = iq + ((now < delivery_end) ? 2.0 * pump_current : 0.0);
-        if (edge_time < 0.0) begin
+        I_IN = (pumping ? iq : iq_standby) + ((now < delivery_end) ? 2.0 * pump_current : 0.0);
+        if (!pumping || edge_time < 0.0) begin
             VDD_DEVIATION = 0.0;
         end else begin
             since = now - edge_time;
@@ -217,15 +225,19 @@ module kordo_model #(
     // resistance passes in that time from VOUT's error at the edge. At
     // steady state the error is nil, so the mean is V_oc - R_out I_load,
     // and an error shrinks by 1 - 1 / (2 f R_dyn (C_out + C_fly)) each
-    // half period.
-    task automatic clock_edge(input real now);
+    // half period. A CLK edge that the clock gate holds back delivers
+    // nothing, so VOUT falls by its load alone on C_out + C_fly.
+    task automatic clock_edge(input real now, input bit gated);
         real charge;
         advance(now);
-        charge = half_period * (load + (edge_value(VDD, load) - VOUT) / dynamic_resistance);
-        pump_current = charge / window;
-        delivery_end = now + window;
-        edge_time = now;
-        edge_load = load;
+        pumping = gated;
+        if (pumping) begin
+            charge = half_period * (load + (edge_value(VDD, load) - VOUT) / dynamic_resistance);
+            pump_current = charge / window;
+            delivery_end = now + window;
+            edge_time = now;
+            edge_load = load;
+        end
         drive_outputs(now);
     endtask
 
@@ -243,16 +255,26 @@ module kordo_model #(
         read_parameters();
         loaded = 1;
 
-        // start pumped, at the open-circuit voltage of the supply given
+        // start pumped, at the open-circuit voltage of the supply given,
+        // with the clock gate open as in the transistor benches
         wait (VDD > 0.0);
         VOUT = open_circuit(VDD);
         load = I_LOAD;
+        gate_open = 1;
+        pumping = 1;
         last_time = $realtime * 1e-9;
         running = 1;
     end
 
+    // clock gate
+    // The falling edge that takes EN low still ends a gated high phase,
+    // so its half cycle is pumped. After the edge that takes EN high the
+    // pump restarts at the next rising edge.
     always @(posedge CLK or negedge CLK)
-        if (running) clock_edge($realtime * 1e-9);
+        if (running) begin
+            clock_edge($realtime * 1e-9, gate_open);
+            if (!CLK) gate_open <= EN;
+        end
 
     always @(I_LOAD)
         if (running) begin

@@ -8,6 +8,7 @@ module kordo_model_tb #(
 );
 
     logic clock = 0;
+    logic enable = 1;
     real  supply = 0.0;
     real  load = 0.0;
     real  vout, iin, deviation;
@@ -16,6 +17,7 @@ module kordo_model_tb #(
 
     kordo_model #(.STEP_NS(STEP_NS)) dut (
         .CLK           (clock),
+        .EN            (enable),
         .VDD           (supply),
         .I_LOAD        (load),
         .VOUT          (vout),
@@ -59,10 +61,11 @@ module kordo_model_tb #(
     end
 
     // ------------------------------------------------------------------
-    // Load schedule, one "seconds amperes" line an entry
+    // Schedule, one "seconds amperes [EN]" line an entry
     // ------------------------------------------------------------------
+    // EN is high on a line that leaves it out.
     initial begin : schedule
-        string line;
+        string line, level;
         // verilator lint_off UNUSEDSIGNAL
         string rest;
         // verilator lint_on UNUSEDSIGNAL
@@ -76,16 +79,19 @@ module kordo_model_tb #(
         number = 0;
         while ($fgets(line, handle) != 0) begin
             number++;
-            fields = $sscanf(line, "%f %f %s", at, value, rest);
+            fields = $sscanf(line, "%f %f %s %s", at, value, level, rest);
             if (fields <= 0 && line.len() <= 1) continue;
-            if (fields != 2)
-                $fatal(1, "kordo_model_tb: %s line %0d is not 'seconds amperes': %s",
+            if (fields == 2)
+                level = "1";
+            if ((fields != 2 && fields != 3) || (level != "0" && level != "1"))
+                $fatal(1, "kordo_model_tb: %s line %0d is not 'seconds amperes [0|1]': %s",
                        schedule_path, number, line);
             if (at * 1e9 < $realtime)
                 $fatal(1, "kordo_model_tb: %s line %0d goes back in time",
                        schedule_path, number);
             #(at * 1e9 - $realtime);
             load = value;
+            enable = (level == "1");
         end
         $fclose(handle);
         if (number == 0)
@@ -103,12 +109,58 @@ module kordo_model_tb #(
         handle = $fopen(table_path, "w");
         if (handle == 0)
             $fatal(1, "kordo_model_tb: cannot write %s", table_path);
-        $fdisplay(handle, "time vout iin vdd_deviation iload clk");
+        $fdisplay(handle, "time vout iin vdd_deviation iload en clk");
         #(from_time * 1e9 - $realtime + 0.5 * STEP_NS);
         forever begin
-            $fdisplay(handle, "%.12e %.9e %.9e %.9e %.9e %0d", $realtime * 1e-9,
-                      vout, iin, deviation, load, clock);
+            $fdisplay(handle, "%.12e %.9e %.9e %.9e %.9e %0d %0d", $realtime * 1e-9,
+                      vout, iin, deviation, load, enable, clock);
             #(every * 1e9);
+        end
+    end
+
+    // ------------------------------------------------------------------
+    // Standby check
+    // ------------------------------------------------------------------
+    // A clock gate of the testbench's own marks each half cycle that
+    // begins with no gated edge. Through such a half cycle the model
+    // must deliver nothing, so every model step lowers VOUT by exactly
+    // I_load t / (C_out + C_fly), I_IN is iq_standby and the bounce
+    // output is zero.
+    bit gate_open, resting;
+
+    initial begin
+        gate_open = 1;
+        resting = 0;
+    end
+
+    always @(posedge clock or negedge clock) begin
+        resting <= !gate_open;
+        if (!clock) gate_open <= enable;
+    end
+
+    initial begin : standby_check
+        real previous, held, expected, delay;
+        wait (dut.running);
+        forever begin
+            wait (resting);
+
+            // half way between model steps
+            delay = ($floor($realtime / STEP_NS) + 0.5) * STEP_NS - $realtime;
+            #(delay > 0.0 ? delay : delay + STEP_NS);
+            previous = vout;
+            held = load;
+            while (resting) begin
+                if (iin != dut.iq_standby || deviation != 0.0)
+                    $fatal(1, "kordo_model_tb: at %.3f ns in standby I_IN is %g A and the bounce %g V",
+                           $realtime, iin, deviation);
+                #(STEP_NS);
+                expected = previous - held * STEP_NS * 1e-9 / (dut.cout + dut.cfly);
+                if (resting && load == held && (vout - expected > 1e-9 || expected - vout > 1e-9))
+                    $fatal(1, "kordo_model_tb: at %.3f ns in standby VOUT is %.9f V, not %.9f V",
+                           $realtime, vout, expected);
+                previous = vout;
+                held = load;
+            end
         end
     end
 

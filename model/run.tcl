@@ -7,11 +7,11 @@ namespace eval model {
         [file join [file dirname [file normalize [info script]]] kordo_model_tb.sv]]
 }
 
-# Runs the model with a parameter file and a load schedule (a list of
-# {seconds amperes}) until a stop time, writing a table of samples from
-# a start time at a fixed interval. Work files go in a folder. Any
-# message from the compiler, a non-zero exit or a fatal message is an
-# error.
+# Runs the model with a parameter file and a schedule (a list of
+# {seconds amperes} or {seconds amperes EN}, EN high where it is left
+# out) until a stop time, writing a table of samples from a start time
+# at a fixed interval. Work files go in a folder. Any message from the
+# compiler, a non-zero exit or a fatal message is an error.
 proc model::run {parameters folder schedule stop table from {every 0.25e-9} {step 0.25}} {
     variable sources
     file mkdir $folder
@@ -25,8 +25,9 @@ proc model::run {parameters folder schedule stop table from {every 0.25e-9} {ste
     set path [file join $folder schedule.txt]
     set handle [open $path w]
     foreach entry $schedule {
-        lassign $entry at load
-        puts $handle [format "%.12g %.12g" $at $load]
+        set line [format "%.12g %.12g" {*}[lrange $entry 0 1]]
+        if {[llength $entry] > 2} { append line " [lindex $entry 2]" }
+        puts $handle $line
     }
     close $handle
 

@@ -156,6 +156,132 @@ test ripple-too-large {a ripple that no window can give stops the run} -body {
 } -result 1
 
 # ------------------------------------------------------------------
+# Enable and standby
+# ------------------------------------------------------------------
+# CLK rises at 1.9 us, falls at 2.0 us and so on. EN falls at 2.05 us,
+# so the falling edge at 2.2 us closes the gate after pumping its own
+# half cycle, and the model rests from the rising edge at 2.3 us. EN
+# rises at 3.05 us, the falling edge at 3.2 us opens the gate, and the
+# pump restarts at the rising edge at 3.3 us.
+set standby {{0 0.25e-3} {2.05e-6 0.25e-3 0} {3.05e-6 0.25e-3 1}}
+
+proc enable_run {name schedule} {
+    global scratch known
+    set table [file join $scratch enable_$name.txt]
+    model::run $known [file join $scratch build] $schedule 3.6e-6 $table 1.9e-6
+    return [waveform::read $table]
+}
+
+# Value of a column in the row nearest a time
+proc sample {columns name t} {
+    set time [dict get $columns time]
+    set index [lsearch -sorted -real -bisect $time $t]
+    if {$index < [llength $time] - 1
+            && abs([lindex $time [expr {$index + 1}]] - $t) < abs([lindex $time $index] - $t)} {
+        incr index
+    }
+    return [lindex [dict get $columns $name] $index]
+}
+
+# Times in ns, rounded, at which VOUT starts to rise
+proc charge_starts {columns} {
+    set result {}
+    set rising 0
+    set previous {}
+    foreach t [dict get $columns time] v [dict get $columns vout] {
+        if {$previous ne ""} {
+            set now [expr {$v > $previous}]
+            if {$now && !$rising} { lappend result [expr {round($t * 1e9)}] }
+            set rising $now
+        }
+        set previous $v
+    }
+    return $result
+}
+
+# A sample holds VOUT from half a model step before it, so the rows at
+# 2.300125 us and 3.299875 us span 0.99975 us of standby: 0.25 mA on
+# 800 pF lowers VOUT by 312.42 mV, and by 499.88 mV on C_out alone.
+test standby-droop {with EN low VOUT falls by I_load t / (C_out + C_fly)} -body {
+    set columns [enable_run standby $standby]
+    set drop [expr {[sample $columns vout 2.300125e-6] - [sample $columns vout 3.299875e-6]}]
+    near $drop [expr {0.25e-3 * 0.99975e-6 / 800e-12}] 1e-6
+} -result 1
+
+test standby-current {with EN low I_IN is iq_standby and the bounce output is zero} -body {
+    set columns [enable_run standby $standby]
+    set currents {}
+    set deviations {}
+    foreach t [dict get $columns time] i [dict get $columns iin] d [dict get $columns vdd_deviation] {
+        if {$t > 2.3e-6 && $t < 3.3e-6} {
+            lappend currents $i
+            lappend deviations [expr {abs($d)}]
+        }
+    }
+    list [llength $currents] \
+        [near [tcl::mathfunc::min {*}$currents] 0.5e-6 1e-12] \
+        [near [tcl::mathfunc::max {*}$currents] 0.5e-6 1e-12] \
+        [tcl::mathfunc::max {*}$deviations]
+} -result {4000 1 1 0.0}
+
+test standby-edges {the last charge follows the falling edge that takes EN low, the first the next rising edge after EN rises} -body {
+    charge_starts [enable_run standby $standby]
+} -result {1900 2000 2100 2200 3300 3400 3500}
+
+# The row after the edge at 3.3 us holds the edge's own deviation,
+# -(10 mV + 10 mV x 0.25 mA / 1 mA).
+test standby-bounce-returns {the bounce comes back with the first gated edge} -body {
+    near [sample [enable_run standby $standby] vdd_deviation 3.300125e-6] -0.0125 1e-6
+} -result 1
+
+# The rising edge at 2.1 us sees EN low, but no falling edge does.
+test enable-pulse {an EN pulse between falling edges is never taken} -body {
+    set pulsed [enable_run pulse {{0 0.25e-3} {2.05e-6 0.25e-3 0} {2.15e-6 0.25e-3 1}}]
+    set steady [enable_run steady {{0 0.25e-3}}]
+    list [charge_starts $pulsed] [expr {[dict get $pulsed vout] eq [dict get $steady vout]}]
+} -result {{1900 2000 2100 2200 2300 2400 2500 2600 2700 2800 2900 3000 3100 3200 3300 3400 3500} 1}
+
+test enable-column {the table records EN} -body {
+    set columns [enable_run standby $standby]
+    lmap t {2.0e-6 2.5e-6 3.5e-6} { expr {int([sample $columns en $t])} }
+} -result {1 0 1}
+
+# The testbench holds the model to the standby equations with a clock
+# gate of its own, so a model that ignores EN, or loses C_fly, stops.
+proc mutated {name from to} {
+    global root scratch
+    set handle [open [file join $root model kordo_model.sv]]
+    set text [read $handle]
+    close $handle
+    if {[string first $from $text] < 0} { error "no '$from' in the model" }
+    set path [file join $scratch $name.sv]
+    set handle [open $path w]
+    puts -nonewline $handle [string map [list $from $to] $text]
+    close $handle
+    return $path
+}
+
+proc mutated_run {path} {
+    global root scratch known standby
+    child "set model::sources \[list $path [file join $root model kordo_model_tb.sv]\]
+        model::run $known [file join $scratch mutated] [list $standby] 3.6e-6 \
+            [file join $scratch mutated.txt] 1.9e-6"
+}
+
+test testbench-gate {the testbench stops a model that pumps in standby} -body {
+    mutated_run [mutated ungated {clock_edge($realtime * 1e-9, gate_open)} {clock_edge($realtime * 1e-9, 1'b1)}]
+} -match glob -result {1 *in standby I_IN is*}
+
+test testbench-capacitance {the testbench stops a model whose standby droop misses C_fly} -body {
+    mutated_run [mutated nofly {(stop - t) / capacitance} {(stop - t) / cout}]
+} -match glob -result {1 *in standby VOUT is*}
+
+test schedule-enable-garbled {an EN that is not 0 or 1 stops the run} -body {
+    set status [catch {enable_run garbled {{0 0.25e-3 high}}} message]
+    list $status [regexp {is not 'seconds amperes \[0\|1\]'} $message]
+} -result {1 1}
+
+# ------------------------------------------------------------------
 # Parameter file
 # ------------------------------------------------------------------
 proc refused {path pattern} {
@@ -209,6 +335,14 @@ test value-negative {a negative output resistance stops the run} -body {
 
 test flying-negative {a negative flying capacitor stops the run} -body {
     refused [parameters flynegative {cfly -300e-12}] {must be positive}
+} -result {1 1}
+
+test standby-missing {a missing standby current stops the run} -body {
+    refused [parameters nostandby {iq_standby ""}] {no value for iq_standby}
+} -result {1 1}
+
+test standby-negative {a negative standby current stops the run} -body {
+    refused [parameters standbynegative {iq_standby -1e-6}] {must not be negative}
 } -result {1 1}
 
 # ------------------------------------------------------------------
