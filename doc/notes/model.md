@@ -26,6 +26,14 @@ The supply current and the die VDD deviation follow from the same packets:
     ΔVDD(t) = -B(I_load) exp(-(t - t_k)/τ) cos(2π (t - t_k)/T_ring)
     B(I)    = B_0 + (B_1mA - B_0) I / 1 mA
 
+A half cycle pumps only when it begins with an edge of the gated clock. EN is taken on the falling CLK edge, as the clock gate does, and the falling edge that takes EN low still pumps its half cycle. In any other half cycle the model delivers nothing:
+
+    (C_out + C_fly) dVOUT/dt = -I_load
+    I_in(t)                  = I_q,standby
+    ΔVDD(t)                  = 0
+
+The pump restarts at the first rising edge after the falling edge that takes EN high.
+
 The cycle mean of I_in is therefore 2 I_load + I_q at steady state. VOUT is integrated exactly between events, since the pump current is piecewise constant, and the outputs are refreshed every 0.25 ns (1 ns for the millisecond load-step record).
 
 ## 2 Ports
@@ -35,17 +43,18 @@ The model has the ports listed below, all real numbers in SI units except the cl
 | Port | Direction | Description |
 |------|-----------|-------------|
 | CLK | input | clock, both edges start a half cycle |
+| EN | input | enable, taken on the falling CLK edge, high to pump |
 | VDD | input | supply (V) |
 | I_LOAD | input | load current (A) |
 | VOUT | output | output voltage (V) |
 | I_IN | output | supply current (A) |
 | VDD_DEVIATION | output | die VDD deviation from its cycle mean (V) |
 
-The testbench (model/kordo_model_tb.sv) runs the clock at the model's own f_clk, applies a load schedule of "seconds amperes" lines and writes a table of samples. model/run.tcl compiles both with `iverilog -g2012 -Wall` and treats any compiler message as an error. `make model` also lints them with `verilator --lint-only -Wall`, with only ZERODLY waived, because the testbench's delays are options read at run time.
+The testbench (model/kordo_model_tb.sv) runs the clock at the model's own f_clk, applies a load schedule of "seconds amperes [EN]" lines (EN high where left out), checks every standby half cycle against the equations above with a clock gate of its own, and writes a table of samples. model/run.tcl compiles both with `iverilog -g2012 -Wall` and treats any compiler message as an error. `make model` also lints them with `verilator --lint-only -Wall`, with only ZERODLY waived, because the testbench's delays are options read at run time.
 
 ## 3 Parameters
 
-Parameters are read at run time from the file named by `+parameters=FILE`, one `name = value` a line in SI units, with `#` comments. A missing file, a missing, unknown or repeated name, a value that is not a single number, a non-positive resistance, capacitance, frequency or time, and a ripple that no delivery window can give each stop the simulation with `$fatal`. Nothing has a default. The model bench (model/bench.tcl) writes the file from three transistor runs at the corner's own supply, each from the pumped state of the steady bench with the same package path, clock, 500 pF output MIM and load. The runs go one after another, because signoff already runs one corner a core. Each run lasts 4 us, and its figures come from its last microsecond, which the microsecond before it must match within 2 mV. The run length, both windows and the probe current are set once, in model/point.sp, and the bench reads them from each run's log. The table below gives the source of each parameter.
+Parameters are read at run time from the file named by `+parameters=FILE`, one `name = value` a line in SI units, with `#` comments. A missing file, a missing, unknown or repeated name, a value that is not a single number, a non-positive resistance, capacitance, frequency or time, and a ripple that no delivery window can give each stop the simulation with `$fatal`. Nothing has a default. The model bench (model/bench.tcl) writes the file from four transistor runs at the corner's own supply, each from the pumped state of the steady bench with the same package path, clock, 500 pF output MIM and load. The runs go one after another, because signoff already runs one corner a core. The three load runs last 4 us each, and their figures come from the last microsecond, which the microsecond before it must match within 2 mV. Their run length, both windows and the probe current are set once, in model/point.sp, and the bench reads them from each run's log. The standby run (model/standby.sp) lets EN fall before the first clock edge and lasts 5 us, and its current must hold within 2 % between its last two microseconds. The table below gives the source of each parameter.
 
 | Name | Unit | Meaning | Source |
 |------|------|---------|--------|
@@ -56,6 +65,7 @@ Parameters are read at run time from the file named by `+parameters=FILE`, one `
 | cfly | F | C_fly | a copy of one flying capacitor (165 cap_mim_m3_1 units) at the corner, charged by 100 uA over the last window |
 | fclk | Hz | clock frequency | 5 MHz, the bench clock |
 | iq | A | I_q | mean supply current at no load |
+| iq_standby | A | I_q,standby | mean supply current from 4 us to 5 us of a 5 us run at no load, EN falling at 50 ns and CLK running (model/standby.sp, a 1 ns step after the pump stops and a 0.1 fC charge tolerance) |
 | bounce_0 | V | B_0 | die VDD bounce at no load |
 | bounce_1ma | V | B_1mA | die VDD bounce at 1 mA |
 | bounce_tau | s | τ | 2 L / R of the package path, 8 ns |
