@@ -2,12 +2,15 @@
 # ------------------------------------------------------------------
 # edge_charge.tcl  One-way charge per clock edge
 # ------------------------------------------------------------------
-# Usage: tclsh bench/edge_charge.tcl FILE FIGURE=SPEC [FIGURE=SPEC ...]
+# Usage: tclsh bench/edge_charge.tcl [-from SECONDS] [-to SECONDS]
+#            FILE FIGURE=SPEC [FIGURE=SPEC ...]
 # FILE is written by wrdata after "set wr_singlescale" and "set wr_vecnames"
 # and holds v(clk). SPEC lists columns separated by commas, each prefixed
 # by + to integrate only its positive part or by - for only its negative
 # part. FIGURE is the largest sum over the clock edges of the last 1 us,
-# taken over the half period after each edge, printed in pC.
+# taken over the half period after each edge, printed in pC. -from and
+# -to take the edges between two other times instead. Each edge is still
+# integrated over the half period after it, which must end within FILE.
 #
 # ngspice 45 ignores ".probe I(X1,OUTL)" with a warning, since it takes
 # a subcircuit pin only by its position in the port list. For transfer
@@ -30,13 +33,24 @@ proc fail {message} {
 }
 
 proc usage {} {
-    puts stderr "usage: tclsh bench/edge_charge.tcl FILE FIGURE=SPEC \[FIGURE=SPEC ...\]"
+    puts stderr "usage: tclsh bench/edge_charge.tcl \[-from SECONDS\] \[-to SECONDS\] FILE FIGURE=SPEC \[FIGURE=SPEC ...\]"
     exit 1
 }
 
 # ------------------------------------------------------------------
 # Arguments
 # ------------------------------------------------------------------
+set limits {}
+while {[string match -* [lindex $argv 0]]} {
+    set option [lindex $argv 0]
+    set value [lindex $argv 1]
+    if {$option ni {-from -to} || [llength $argv] < 2} usage
+    if {![string is double -strict $value]} {
+        fail "$option takes a time in seconds, not '$value'"
+    }
+    dict set limits $option [expr {double($value)}]
+    set argv [lrange $argv 2 end]
+}
 if {[llength $argv] < 2} usage
 set path [lindex $argv 0]
 set figures {}
@@ -88,14 +102,22 @@ set half [expr {([lindex $rising end] - [lindex $rising 0]) \
 # below one time step to keep an edge that falls exactly on a limit.
 set slack [expr {$half * 1e-6}]
 set end [lindex $times end]
+set from [expr {[dict exists $limits -from] ? [dict get $limits -from] : $end - $window}]
+set to [expr {[dict exists $limits -to] ? [dict get $limits -to] : $end}]
+if {$to <= $from} {
+    fail "-to ($to s) is not later than -from ($from s)"
+}
 set selected {}
 foreach edge $edges {
-    if {$edge >= $end - $window - $slack && $edge + $half <= $end + $slack} {
+    if {$edge >= $from - $slack && $edge <= $to + $slack && $edge + $half <= $end + $slack} {
         lappend selected $edge
     }
 }
 if {[llength $selected] < 2} {
-    fail "fewer than two clock edges in the last 1 us of $path"
+    if {$limits eq ""} {
+        fail "fewer than two clock edges in the last 1 us of $path"
+    }
+    fail "fewer than two clock edges from $from s to $to s in $path"
 }
 
 # ------------------------------------------------------------------
