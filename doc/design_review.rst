@@ -365,8 +365,13 @@ generator and plate drivers as schematics.
      - moderate
      - The gate at the CLK pin with minimum clocked devices, a flop on the
        falling CLK edge.
-     - standby and EN-edge benches
-     - open, not built (signoff/pending, enable_standby)
+     - standby bench (rows standby_current and wake_time) and EN-edge
+       bench (rows enable_phase and enable_reverse_charge), every corner
+     - closed: standby current 0.084 uA to 0.122 uA at 2.5 V, of which
+       the non-overlap generator with the gate draws 0.08 uA to 0.11 uA;
+       shortest phase 97.88 ns over EN edges placed about both CLK edges
+       and at the bisected aperture; wake 0.57 us (CI run of commit
+       a8bff09, extracted core; doc/notes/enable.md)
 
 5 CPU time
 ==========
@@ -376,7 +381,11 @@ of each run, read from the times of its deck and log in the run folders of
 the CI run of commit 1353e25 on a clean clone restricted to two cores
 (`taskset -c 0,1`), where two runs shared two cores while other runs used the
 remaining six, so each time is close to its CPU time. The release 1 column gives the same for commit a174e81, where
-23 runs shared eight cores.
+23 runs shared eight cores. The rows of the modes give the same for the CI
+run of commit a8bff09 on a clean clone, where the runs shared eight
+cores, and were measured before they landed. In that run
+the steady runs took 55 s to 70 s, the bounce runs 125 s to 199 s and the
+start-up runs 164 s to 186 s.
 
 .. list-table::
    :header-rows: 1
@@ -406,6 +415,26 @@ remaining six, so each time is close to its CPU time. The release 1 column gives
      - 3
      - 171 s to 175 s
      - about 100 s, with the three runs side by side
+   * - model with its standby run (four runs in turn), commit a8bff09
+     - 3 x 4 us, 0.1 ns, and 5 us at 1 ns after the pump stops
+     - 3
+     - 261 s to 262 s
+     -
+   * - standby, commit a8bff09
+     - 23.1 us, 2 ns in standby and 0.2 ns breakpoints after the wake
+     - 6
+     - 141 s to 175 s
+     -
+   * - enable (gate bisection, then kordo), commit a8bff09
+     - about 19 ns a gate run, then 5.9 us of kordo at 0.1 ns
+     - 3
+     - 138 s to 170 s
+     -
+   * - slow_clock (the steady deck at 1 MHz), commit a8bff09
+     - 15 us, 0.5 ns
+     - 4
+     - 57 s to 62 s
+     -
 
 The pumped state settles within about 1 us from its initial condition (the
 largest drift of mean VOUT between the last two microseconds was 0.06 mV at
@@ -436,3 +465,13 @@ with an empty HOME.
      - 631 s
      - 423 s
      - 132 s
+   * - commit a8bff09, with the enable, standby and 1 MHz rows, eight cores
+     - 8
+     - 1000 s
+     - 702 s
+     - 174 s
+   * - commit a8bff09, `taskset -c 0,1`, while `make` ran on the other cores
+     - 2
+     - 2941 s
+     - 2373 s
+     - 458 s

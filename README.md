@@ -61,6 +61,19 @@ The project adds rows of its own, from the design review, listed below.
 | device_voltage | 5.19 V (ss_cold, no load) | at most 5.5 V | all three, VDD 2.5 V, no load and 0.5 mA | met |
 | plate_lead | 1.860 ns (ff_hot, 2.5 V) | at least 1.2 ns | all three, VDD 1.7 V and 2.5 V, 0.5 mA | met |
 
+The enable and the low-power clock add the rows below, from the CI run of commit a8bff09 on a clean clone, with the same blocks extracted. That run met every row above too, with the bounce ratio at 0.503, the worst mismatch sample at 0.510 and every other figure within 0.2 % of the table.
+
+| Row | Figure | Limit | Corners | Status |
+|-----|-------:|------:|---------|--------|
+| standby_current | 0.122 uA (ff_hot) | at most 1 uA | all three, VDD 2.5 V, no load, EN low, CLK at 5 MHz | met |
+| wake_time | 0.57 us | at most 1 us | all three, VDD 1.7 V, 0.5 mA applied as EN rises after 20 us of standby | met |
+| enable_phase | 97.88 ns (tt) | at least 95 ns | all three, VDD 2.5 V, 0.5 mA, EN edges about both CLK edges | met |
+| enable_reverse_charge | 0.474 pC (ss_cold) | at most 2 pC | all three, VDD 2.5 V, 0.5 mA, EN edges about both CLK edges | met |
+| vout_1mhz | 3.204 V (ss_cold) | at least 3.1 V | all three, VDD 1.7 V, 0.1 mA, CLK at 1 MHz | met |
+| idle_current_1mhz | 0.062 mA | at most 0.1 mA | tt, VDD 2.5 V, no load, CLK at 1 MHz | met |
+
+The gate and its benches are described in doc/notes/enable.md, with each figure at each corner.
+
 The corners are tt (2.1 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high resistance, low capacitance) and ff_hot (ff, 2.5 V, 85 C, low resistance, high capacitance). A row that names a supply runs at that supply at every corner. The whole-cycle bounce ratio guards the windowed one against a peak after the 10 ns window, and the lead bound comes from the sweep in doc/notes/lead_window.md. The bounce of both netlists peaks 7.7 ns to 9.1 ns after the clock edge. The plan's detector on the falling plate held the lead but moved the conventional doubler's bounce after the window, so a fixed slowing of the pull-up start holds the lead at the fs crossings instead (doc/notes/lead_fs.md). The conventional doubler's bounce depends strongly on its plate timing. Swept over the ramp and lead of its plates (doc/notes/fairness.md), its lowest bounce with the peak inside the window is 22.0 mV, against which Kordo's 22.6 mV (schematic) gives 1.03, so the bounce advantage holds only against the shared driver. The corner crossings (doc/notes/crossings.md) meet every row of the specification, with the plate lead at least 1.60 ns, but the bounce ratio reads 0.605 at sf and the booster 71 ohm at fs and -40 C. The start-up sends 1.2 nC to 1.4 nC into the substrate through the transfer PMOS drains (doc/notes/substrate.md), above the 1 nC allowed. Each of these is listed in signoff/pending. The plan's 4 ns to 6 ns plate ramps and the 10 ns end of the rising plate at ss_cold are not reached (doc/notes/plates.md). doc/design_review.rst holds the review findings and what covers each.
 
 The level shifter, booster and transfer stage are drawn by layout/core.tcl from the kit's device generators, and each is signed off alone on its extracted layout by a configuration of its own, with zero DRC errors and an LVS match. The table below gives their areas and rows at each corner, from `signoff run` on signoff/level_shifter.toml, signoff/booster.toml and signoff/transfer.toml, with the schematic figure beside them. The drawn core covers 4456 um2 in these three cells, and these figures come from the CI run of commit 1353e25. The booster is sized for fs at 27 C and 1.7 V, where its NMOS is weakest (doc/notes/switches.md). The flying capacitors, the plate drivers and the non-overlap generator are not drawn.
@@ -86,7 +99,7 @@ On a fresh machine two commands do all the set-up and work. Each installs tclsh 
 | `make`       | main job: draws the layouts, then runs the start-up and steady benches at the typical corner, printing their figures and rows; it exits non-zero when a row at tt is missed |
 | `make check` | the tests of the project's own measurements and the layout, then `signoff run` on signoff/kordo.toml and on each drawn block's configuration, over every corner; this is the test command that CI runs |
 
-`bash .ci/run` on a clean clone with an empty HOME took 631 s on eight cores (commit f2abaaf, whose circuits and benches are those of 1353e25), of which the kordo spec check took 423 s and its faults 132 s. It took 1806 s restricted to two cores (`taskset -c 0,1`, commit 1353e25, while other runs used the remaining cores), of which the kordo spec check, with the model bench, took 1340 s and its two planted faults 385 s. It ended SIGNOFF PASS for kordo and for each drawn block, and every planted fault was caught. doc/design_review.rst gives the time of each bench.
+`bash .ci/run` on a clean clone with an empty HOME took 1000 s on eight cores (commit a8bff09), of which the kordo spec check took 702 s and its faults 174 s. It took 2941 s restricted to two cores (`taskset -c 0,1`, commit a8bff09, while `make` ran on a fresh clone on the other cores), of which the kordo spec check took 2373 s and its faults 458 s. Both runs ended SIGNOFF PASS for kordo and for each drawn block, and `make` on a fresh clone with an empty HOME passed in 224 s. Before the enable and 1 MHz rows it took 631 s on eight cores (commit f2abaaf, whose circuits and benches are those of 1353e25), of which the kordo spec check took 423 s and its faults 132 s. It took 1806 s restricted to two cores (`taskset -c 0,1`, commit 1353e25, while other runs used the remaining cores), of which the kordo spec check, with the model bench, took 1340 s and its two planted faults 385 s. It ended SIGNOFF PASS for kordo and for each drawn block, and every planted fault was caught. doc/design_review.rst gives the time of each bench.
 
 Other targets are listed below. The records run outside CI, and their results are kept in the notes under doc/notes and in the datasheet.
 

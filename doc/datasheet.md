@@ -91,6 +91,24 @@ The steady bench also gives the figures below, which no row binds. They are prin
 
 The normalised load at the specification point is I_norm = I_load / (C_f f) = 0.5 mA / (300 pF x 5 MHz) = 0.33. The output resistance that the model takes from the transistors at the corner supply is 323 ohm at tt, 459 ohm at ss_cold and 281 ohm at ff_hot, against the specification's estimate of about 330 ohm for the flying capacitors' slow-switching resistance alone (Kordo specification, section 3). V_oc lies 40 mV to 50 mV below 2 VDD, so the pair is a straight-line fit from no load to 1 mA, not a split of the losses.
 
+### 4.1 Enable, standby and the 1 MHz clock
+
+EN is taken by a clock gate at the CLK pin on the falling CLK edge, so the pump stops and restarts only with whole phases. With EN low the right plate stays up and its transfer device holds VOUT, and CLK may keep running. The table gives the rows of the modes from `signoff run signoff/kordo.toml` in the CI run of commit a8bff09 on a clean clone, with the same blocks extracted as above (doc/notes/enable.md).
+
+| Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Source |
+|-----------|------------|------:|---:|--------:|-------:|--------|
+| Standby supply current | VDD 2.5 V, no load, EN low, CLK at 5 MHz | at most 1 uA | 0.090 uA | 0.084 uA | 0.122 uA | extracted core |
+| Wake time, VOUT within 10 mV of its settled value | VDD 1.7 V, 0.5 mA applied as EN rises after 20 us of standby | at most 1 us | 0.57 us | 0.57 us | 0.57 us | extracted core |
+| Shortest plate phase over EN edges | VDD 2.5 V, 0.5 mA, EN edges 0.5 ns before and after each CLK edge, at the gate's aperture and mid-phase | at least 95 ns | 97.88 ns | 97.91 ns | 97.91 ns | extracted core |
+| Reverse charge per edge over EN edges | as above | at most 2 pC | 0.452 pC | 0.474 pC | 0.423 pC | extracted core |
+
+A microcontroller may slow CLK to 1 MHz while the load stays at or below 0.1 mA. The table gives that mode from the same run.
+
+| Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Source |
+|-----------|------------|------:|---:|--------:|-------:|--------|
+| VOUT | VDD 1.7 V, 0.1 mA, CLK at 1 MHz | at least 3.1 V | 3.225 V | 3.204 V | 3.243 V | extracted core |
+| No-load input current | VDD 2.5 V, CLK at 1 MHz | at most 0.1 mA (tt) | 0.062 mA | 0.059 mA | 0.066 mA | extracted core; ss_cold and ff_hot from `signoff sim` on the circuits of commit 7030c8a |
+
 ## 5 Load and maximum load
 
 VOUT and efficiency against load come from the steady bench at each corner, one run a point, from `make curves` on commit 8dfc099, with the three drawn blocks extracted. Those circuits precede the widened booster and the pull-up start resistor, which moved VOUT at 0.5 mA by 2 mV or less (section 4), and the sweep was not rerun. The table gives the figures behind the curves of section 8. A run that did not settle (mean VOUT drifting 2 mV or more between its last two microseconds) gives no figure, and the table says so.
@@ -133,7 +151,7 @@ Against a conventional doubler whose plate driver is tuned for it, Kordo's bounc
 
 ## 7 Real-number model
 
-The real-number SystemVerilog model (model/kordo_model.sv) represents the doubler as an open-circuit voltage behind an output resistance, delivering its charge in packets at twice the clock frequency into the output capacitance and the pumping flying capacitor, with the quiescent current and a decaying die VDD bounce at each clock edge. Each packet corrects the error of VOUT at the clock edge through the larger of R_out and the flying capacitor's slow-switching resistance, so a load step recovers as the transistors do. Its parameters come from transistor runs at the same corner at no load and 1 mA, with the flying capacitor's value from a charged copy of one array, and its VOUT at 0.5 mA is compared with a third transistor run (section 4). doc/notes/model.md gives its equations and the source of each parameter.
+The real-number SystemVerilog model (model/kordo_model.sv) represents the doubler as an open-circuit voltage behind an output resistance, delivering its charge in packets at twice the clock frequency into the output capacitance and the pumping flying capacitor, with the quiescent current and a decaying die VDD bounce at each clock edge. Each packet corrects the error of VOUT at the clock edge through the larger of R_out and the flying capacitor's slow-switching resistance, so a load step recovers as the transistors do. Its parameters come from transistor runs at the same corner at no load and 1 mA, with the flying capacitor's value from a charged copy of one array, and its VOUT at 0.5 mA is compared with a third transistor run (section 4). The model carries EN as the clock gate does: a half cycle pumps only when it starts with an edge of the gated clock, and in standby the model delivers no charge and draws the standby current of a fourth transistor run at the same corner (0.071 uA at tt, 0.054 uA at ss_cold and 0.115 uA at ff_hot at the corner supply, CI run of commit a8bff09). model_agreement read 0.030 %, 0.976 % and 0.013 % in that run. doc/notes/model.md gives its equations and the source of each parameter.
 
 A step of the load from 0.5 mA to 1 mA was run in the transistors (drawn core extracted) and in the model at each corner's supply, from `make loadstep-compare` on commit 1353e25. The table gives the step of the cycle mean, the time to settle within 1 mV and the factor by which the error shrinks each half period.
 
@@ -213,8 +231,6 @@ signoff/pending lists every row not yet met and every part not yet built, each w
 
 | Item | Figure | Target |
 |------|--------|--------|
-| enable_standby | EN, its clock gate and the standby state not built | standby current at most 1 uA, shortest phase at least 95 ns, wake within 1 us |
-| clock_1mhz | the 1 MHz mode not run | VOUT at least 3.1 V at 0.1 mA, idle current at most 0.1 mA |
 | substrate_wells | 1.20 nC (tt) and 1.39 nC (ss_cold) of substrate charge per start-up, release 1 count | at most 1 nC, with the transfer wells switched in the drawn stage |
 | overload_rated_load | the 10 ohm short and its recovery not run; rated load 0.75 mA from release 1 | every device within 5.5 V, VOUT back at 3.1 V within 10 us |
 | bounce_best_timing | 1.03 against the conventional doubler's lowest in-window and whole-cycle bounce | at most 0.6 |
@@ -222,6 +238,7 @@ signoff/pending lists every row not yet met and every part not yet built, each w
 | conventional_transfer_drawn | the conventional doubler's transfer stage is a schematic in the bounce rows | drawn like Kordo's |
 | crossing_bounce_ratio | 0.605 at sf, 2.5 V | at most 0.6 |
 | crossing_booster_ron | 71.1 ohm at fs, -40 C, 1.7 V | at most 55 ohm |
+| crossing_modes | standby, EN-edge and 1 MHz benches not run at the crossings | run at the crossings and met |
 | crossing_back_conduction | 2.93 pC at ff_hot, 2.5 V, no load | at most 2 pC |
 | plate_ramp | 2.4 ns to 3.3 ns | 4 ns to 6 ns (plan) |
 | plate_rise_end | 15.6 ns at ss_cold, 1.7 V | within 10 ns (plan) |
