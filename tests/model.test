@@ -71,7 +71,10 @@ proc child {script} {
     puts $handle $script
     close $handle
     set status [catch {exec [info nameofexecutable] $path 2>@1} output]
-    return [list $status $output]
+    # A plain string, not a list: as a list element, an error text whose
+    # cut-off command line leaves a brace open would be backslash-quoted
+    # and no longer match the glob of its test.
+    return "$status $output"
 }
 
 set known [file join $cases model_known.param]
