@@ -6,6 +6,7 @@
 #        tclsh bench/enable.tcl measure DIR the figures of a finished run
 set here [file dirname [file normalize [info script]]]
 source [file join $here waveform.tcl]
+source [file join $here environment.tcl]
 
 proc fail {message} {
     puts stderr "enable bench: $message"
@@ -182,18 +183,7 @@ if {[llength $argv] != 0} {
 # ------------------------------------------------------------------
 # Environment
 # ------------------------------------------------------------------
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-}
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![file readable $::env($name)]} { fail "cannot read $name ($::env($name))" }
-}
-if {![string is double -strict $::env(SIGNOFF_VDD)] || $::env(SIGNOFF_VDD) <= 0} {
-    fail "SIGNOFF_VDD is not a supply voltage: '$::env(SIGNOFF_VDD)'"
-}
-if {[auto_execok ngspice] eq ""} { fail "ngspice is not installed" }
+environment::check {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} ngspice
 set dir $::env(SIGNOFF_DIR)
 set vdd [expr {double($::env(SIGNOFF_VDD))}]
 puts "enable bench at $::env(SIGNOFF_CORNER), VDD $vdd V"

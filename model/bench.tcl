@@ -6,6 +6,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here measure.tcl]
 source [file join $here run.tcl]
+source [file join $root bench environment.tcl]
 
 proc fail {message} {
     puts stderr "model bench: $message"
@@ -15,20 +16,8 @@ proc fail {message} {
 # ------------------------------------------------------------------
 # Environment
 # ------------------------------------------------------------------
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
-}
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![file readable $::env($name)]} { fail "cannot read $name ($::env($name))" }
-}
-if {![string is double -strict $::env(SIGNOFF_VDD)] || $::env(SIGNOFF_VDD) <= 0} {
-    fail "SIGNOFF_VDD is not a supply voltage: '$::env(SIGNOFF_VDD)'"
-}
-foreach tool {ngspice iverilog vvp} {
-    if {[auto_execok $tool] eq ""} { fail "$tool is not installed" }
-}
+environment::check {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} \
+    {ngspice iverilog vvp}
 set dir $::env(SIGNOFF_DIR)
 set vdd [expr {double($::env(SIGNOFF_VDD))}]
 puts "model bench at $::env(SIGNOFF_CORNER), VDD $vdd V, $::env(SIGNOFF_TEMP) C"

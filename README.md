@@ -125,7 +125,7 @@ The tree is laid out as listed below.
 | Path | Contents |
 |------|----------|
 | circuit/ | one SPICE subcircuit a block; kordo.sp and kordo_conventional.sp are the top levels, kordo_core.sp the part they share |
-| bench/ | the start-up, steady, bounce, standby and EN-edge decks, and the per-edge charge, bounce, wake and plate-phase measurements (Tcl) |
+| bench/ | the start-up, steady, bounce, standby and EN-edge decks, the per-edge charge, bounce, wake and plate-phase measurements, and the check of what signoff hands a command bench (Tcl) |
 | bench/blocks/ | block benches, run by scripts/blockbench.tcl, and the rows of the drawn blocks |
 | layout/ | core.tcl, the Magic script that draws the core cells |
 | signoff/ | the sign-off configurations (kordo and one for each drawn block), the locked limits and the pending list |
