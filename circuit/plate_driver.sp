@@ -11,7 +11,7 @@ Xpbn     pub      PU       VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5 
 Xpbp     pub      PU       VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
 Xpfn     puf      pub      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58  $ four segment gates and the delay line
 Xpfp     puf_slow pub      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8     l=0.5         ad=2.32   as=2.32   pd=16.58   ps=16.58
-XpfR     puf_slow puf      VSS  sky130_fd_pr__res_high_po w=0.35 l=3  $ slows the pull-up start by about 0.4 ns, so the lead holds at fs
+XpfR     puf_slow puf      VSS  sky130_fd_pr__res_high_po_0p35 l=3  $ slows the pull-up start by about 0.4 ns, so the lead holds at fs
 Xdbn     pdb      PD       VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58  $ four segment gates
 Xdbp     pdb      PD       VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8     l=0.5         ad=2.32   as=2.32   pd=16.58   ps=16.58
 Xdfn     pdf      pdb      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58  $ delay line only
@@ -20,19 +20,19 @@ Xdfp     pdf      pdb      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8     l=0.5 
 * ------------------------------------------------------------------
 * Pull-up delay line
 * ------------------------------------------------------------------
-XuR2    puf      ur2      VSS  sky130_fd_pr__res_high_po w=0.35 l=8  $ near 1.1 ns a step
+XuR2    puf      ur2      VSS  sky130_fd_pr__res_high_po_0p35 l=8  $ near 1.1 ns a step
 XuC2    ur2      VSS       sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 Xum2n    um2      ur2      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58  $ one gate a stage, so the RC sets the step
 Xum2p    um2      ur2      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
 Xut2n    ut2      um2      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1     l=0.5         ad=0.29   as=0.29   pd=2.58    ps=2.58
 Xut2p    ut2      um2      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58
 
-XuR3    um2      ur3      VSS  sky130_fd_pr__res_high_po w=0.35 l=8
+XuR3    um2      ur3      VSS  sky130_fd_pr__res_high_po_0p35 l=8
 XuC3    ur3      VSS       sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 Xum3n    um3      ur3      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58
 Xum3p    um3      ur3      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
 
-XuR4    um3      ur4      VSS  sky130_fd_pr__res_high_po w=0.35 l=8
+XuR4    um3      ur4      VSS  sky130_fd_pr__res_high_po_0p35 l=8
 XuC4    ur4      VSS       sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 Xum4n    um4      ur4      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58
 Xum4p    um4      ur4      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
@@ -42,19 +42,19 @@ Xut4p    ut4      um4      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2     l=0.5 
 * ------------------------------------------------------------------
 * Pull-down delay line
 * ------------------------------------------------------------------
-XdR2    pdf      dr2      VSS  sky130_fd_pr__res_high_po w=0.35 l=8  $ near 1.1 ns a step
+XdR2    pdf      dr2      VSS  sky130_fd_pr__res_high_po_0p35 l=8  $ near 1.1 ns a step
 XdC2    dr2      VSS       sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 Xdm2n    dm2      dr2      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58
 Xdm2p    dm2      dr2      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
 
-XdR3    dm2      dr3      VSS  sky130_fd_pr__res_high_po w=0.35 l=8
+XdR3    dm2      dr3      VSS  sky130_fd_pr__res_high_po_0p35 l=8
 XdC3    dr3      VSS       sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 Xdm3n    dm3      dr3      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58
 Xdm3p    dm3      dr3      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
 Xdt3n    dt3      dm3      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1     l=0.5         ad=0.29   as=0.29   pd=2.58    ps=2.58
 Xdt3p    dt3      dm3      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58
 
-XdR4    dm3      dr4      VSS  sky130_fd_pr__res_high_po w=0.35 l=8
+XdR4    dm3      dr4      VSS  sky130_fd_pr__res_high_po_0p35 l=8
 XdC4    dr4      VSS       sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 Xdm4n    dm4      dr4      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58
 Xdm4p    dm4      dr4      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
