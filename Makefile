@@ -4,7 +4,8 @@
 SIGNOFF ?= signoff
 MAGIC   ?= magic
 CONFIG  := signoff/kordo.toml
-DRAWN   := signoff/booster.toml signoff/level_shifter.toml signoff/transfer.toml
+DRAWN   := signoff/booster.toml signoff/level_shifter.toml signoff/transfer.toml \
+           signoff/plate_driver.toml signoff/nonoverlap.toml signoff/flying_cap.toml
 CORNER  ?= tt
 
 .PHONY: all tools typical test check layout plots blocks clean
@@ -53,10 +54,13 @@ layout: tools
 	$(MAGIC) -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 	    layout/core.tcl < /dev/null
 
-# Picture of the drawn core, committed under doc/plots
+# Pictures of the drawn cells, committed under doc/plots. A flying
+# capacitor array dwarfs the other cells, so it has a picture of its own.
 plots: layout
 	klayout -zz -r scripts/layout_png.py -rd out=doc/plots/core_layout.png \
-	    -rd cells="level_shifter booster transfer"
+	    -rd cells="level_shifter booster transfer nonoverlap plate_driver"
+	klayout -zz -r scripts/layout_png.py -rd out=doc/plots/flying_cap_layout.png \
+	    -rd cells="flying_cap" -rd size=600x760
 
 # ------------------------------------------------------------------
 # Block benches at one corner, outside sign-off

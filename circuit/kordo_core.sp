@@ -34,24 +34,17 @@ CWLSR   LSR    VSS  20f
 * ------------------------------------------------------------------
 * Flying capacitors
 * ------------------------------------------------------------------
-* 165 units of 30 um x 30 um give 300 pF at nominal. The top plate (c0)
-* sits on the pump node so that the bottom plate's substrate capacitance
-* loads the plate driver, not the pump node.
-XCFL PUMPL PLATEL sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=165
-XCFR PUMPR PLATER sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=165
-
-* bottom plates to substrate (estimate)
-* metal3 30.28 um square a unit: 165 x 916.9 um2 x 0.0124 fF/um2 = 1.88 pF,
-* 165 x 121.1 um x 0.041 fF/um = 0.82 pF
-CBPL    PLATEL VSS  2.70p
-CBPR    PLATER VSS  2.70p
+Xflyl PUMPL PLATEL VSS flying_cap
+Xflyr PUMPR PLATER VSS flying_cap
 
 * ------------------------------------------------------------------
 * Booster
 * ------------------------------------------------------------------
 Xbooster VDD PUMPL PUMPR VSS booster
 
-* pump node straps over the capacitor arrays (estimate)
+* pump-node straps from the arrays to the booster and transfer stage
+* (estimate). The arrays' own straps are extracted with flying_cap, and
+* the figure of the straps over the arrays is kept until the assembly.
 CWPUL   PUMPL  VSS  0.5p
 CWPUR   PUMPR  VSS  0.5p
 

@@ -2,6 +2,7 @@
 # layout_png.py  Picture of the drawn core for the documents
 # ------------------------------------------------------------------
 # Run as: klayout -zz -r scripts/layout_png.py -rd out=PNG -rd cells="a b c"
+#         [-rd size=WIDTHxHEIGHT]
 # Reads build/layout/CELL.gds for each cell, places them side by side
 # under one top cell and writes a PNG on a white background.
 
@@ -9,6 +10,7 @@ import pya
 
 out = globals().get("out", "doc/plots/core_layout.png")
 names = globals().get("cells", "level_shifter booster transfer").split()
+width, height = (int(value) for value in globals().get("size", "1200x500").split("x"))
 
 layout = pya.Layout()
 top = layout.create_cell("core")
@@ -37,5 +39,5 @@ view.select_cell(top.cell_index(), 0)
 view.add_missing_layers()
 view.max_hier()
 view.zoom_fit()
-view.save_image(out, 1200, 500)
+view.save_image(out, width, height)
 print("wrote %s" % out)
