@@ -76,17 +76,23 @@ The gate and its benches are described in doc/notes/enable.md, with each figure 
 
 The corners are tt (2.1 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high resistance, low capacitance) and ff_hot (ff, 2.5 V, 85 C, low resistance, high capacitance). A row that names a supply runs at that supply at every corner. The whole-cycle bounce ratio guards the windowed one against a peak after the 10 ns window, and the lead bound comes from the sweep in doc/notes/lead_window.md. The bounce of both netlists peaks 7.7 ns to 9.1 ns after the clock edge. The plan's detector on the falling plate held the lead but moved the conventional doubler's bounce after the window, so a fixed slowing of the pull-up start holds the lead at the fs crossings instead (doc/notes/lead_fs.md). The conventional doubler's bounce depends strongly on its plate timing. Swept over the ramp and lead of its plates (doc/notes/fairness.md), its lowest bounce with the peak inside the window is 22.0 mV, against which Kordo's 22.6 mV (schematic) gives 1.03, so the bounce advantage holds only against the shared driver. The corner crossings (doc/notes/crossings.md) meet every row of the specification, with the plate lead at least 1.60 ns, but the bounce ratio reads 0.605 at sf and the booster 71 ohm at fs and -40 C. The start-up sends 1.2 nC to 1.4 nC into the substrate through the transfer PMOS drains (doc/notes/substrate.md), above the 1 nC allowed. Each of these is listed in signoff/pending. The plan's 4 ns to 6 ns plate ramps and the 10 ns end of the rising plate at ss_cold are not reached (doc/notes/plates.md). doc/design_review.rst holds the review findings and what covers each.
 
-The level shifter, booster and transfer stage are drawn by layout/core.tcl from the kit's device generators, and each is signed off alone on its extracted layout by a configuration of its own, with zero DRC errors and an LVS match. The table below gives their areas and rows at each corner, from `signoff run` on signoff/level_shifter.toml, signoff/booster.toml and signoff/transfer.toml, with the schematic figure beside them. The drawn core covers 4456 um2 in these three cells, and these figures come from the CI run of commit 1353e25. The booster is sized for fs at 27 C and 1.7 V, where its NMOS is weakest (doc/notes/switches.md). The flying capacitors, the plate drivers and the non-overlap generator are not drawn.
+Every leaf cell is drawn by layout/core.tcl from the kit's device generators, and each is signed off alone on its extracted layout by a configuration of its own (signoff/CELL.toml), with zero DRC errors and an LVS match. The table below gives their areas and rows at each corner, with the schematic figure beside them. The figures of the level shifter, booster and transfer stage come from the CI run of commit 1353e25, those of the plate driver, non-overlap generator and flying capacitor from `signoff sim` of each configuration's bench at each corner on commit 21aa347. The booster is sized for fs at 27 C and 1.7 V, where its NMOS is weakest (doc/notes/switches.md). The plate driver's configuration extracts resistance as well as capacitance, so its row counts the diffusion contacts, which the models leave out, and its pull-down misses the 55 ohm budget by 5 ohm there (doc/notes/layout.md, listed in signoff/pending). Kordo's own benches extract capacitance only.
 
 | Block | Area | Row | Limit | tt | ss_cold | ff_hot | Schematic | Status |
 |-------|-----:|-----|------:|---:|--------:|-------:|----------:|--------|
 | level_shifter | 442.9 um2 | delay_fall, into a 100 um PMOS gate at VOUT = 2 VDD | at most 1.5 ns | 0.730 ns | 1.044 ns | 0.641 ns | 0.947 ns at ss_cold | met |
 | booster | 1166.7 um2 | r_on, gate at 2 VDD - 0.3 V | at most 55 ohm | 13.80 ohm | 45.38 ohm | 10.82 ohm | 45.3 ohm at ss_cold, 53.8 ohm at fs | met |
 | transfer | 2846.6 um2 | tau_on | 5 ns to 8 ns at tt | 6.44 ns | 6.61 ns | 6.21 ns | 5.63 ns at tt | met |
+| plate_driver | 6335.0 um2 | ron_pulldown, the whole final NMOS, 50 mV across | at most 55 ohm at ss_cold | 52.73 ohm | 60.02 ohm | 50.34 ohm | 53.35 ohm at ss_cold | open |
+| nonoverlap | 2390.4 um2 | dead_time, the shorter of both edges, phases loaded by the plate drivers' input inverters | at least 2.31 ns at ss_cold | 1.920 ns | 3.178 ns | 1.536 ns | 2.596 ns at ss_cold | met |
+| flying_cap | 189194.8 um2 | capacitance, TOP to BOT at 1 MHz | 285 pF to 315 pF at tt | 305.2 pF | 270.5 pF | 341.8 pF | 300.0 pF at tt | met |
+| flying_cap | | bottom_ratio, bottom plate to VSS over TOP to BOT | at most 1.2 % at tt | 0.798 % | 0.900 % | 0.713 % | none in the schematic | met |
 
-The picture below shows the three cells, from `make plots`, which generated it.
+The plate driver's pull-up reads 40.35 ohm, 57.03 ohm and 34.85 ohm in the same runs at tt, ss_cold and ff_hot. The drawn core (the six cells, each counted once) covers 202,377 um2, and the macro's cells, with the level shifter, plate driver and flying capacitor twice, cover 398,349 um2, of which the flying capacitors are 95.0 %. The wires between cells stay estimated until the macro is assembled. The pictures below come from `make plots`, which generated them: the level shifter, booster, transfer stage, non-overlap generator and plate driver, then one flying capacitor.
 
-![Drawn core: level shifter, booster, transfer stage](doc/plots/core_layout.png)
+![Drawn cells: level shifter, booster, transfer stage, non-overlap generator, plate driver](doc/plots/core_layout.png)
+
+![Drawn flying capacitor, 11 by 15 units of 30 um by 30 um](doc/plots/flying_cap_layout.png)
 
 ## 3 Use
 
@@ -107,6 +113,7 @@ Other targets are listed below. The records run outside CI, and their results ar
 |---------|--------------|
 | `make test` | the tests of the project's own measurements and of the model's arithmetic |
 | `make layout` | the drawn blocks into build/layout |
+| `make merged` | Magic's extraction of each drawn cell with the parallel fingers of every MOS merged into one device, into build/merged, which kordo simulates |
 | `make plots` | the layout picture |
 | `make model` | the model bench at the three corners, with a Verilator lint of the model |
 | `make loadstep`, `make spectrum` | the model's millisecond load steps and output spectrum, with their plots |
@@ -128,10 +135,10 @@ The tree is laid out as listed below.
 | bench/ | the start-up, steady, bounce, standby and EN-edge decks, the per-edge charge, bounce, wake and plate-phase measurements, and the check of what signoff hands a command bench (Tcl) |
 | bench/blocks/ | block benches, run by scripts/blockbench.tcl, and the rows of the drawn blocks |
 | layout/ | core.tcl, the Magic script that draws the core cells |
-| signoff/ | the sign-off configurations (kordo and one for each drawn block), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (kordo, one for each drawn block, and extract.toml, which make merged extracts with), the locked limits and the pending list |
 | model/ | the real-number SystemVerilog model, its testbench and the model bench |
 | bench/records/ | decks and configurations of the records outside CI |
-| scripts/ | block-bench runner, sweeps, records and the plot scripts |
+| scripts/ | block-bench runner, finger merge, sweeps, records and the plot scripts |
 | tests/ | tests of the measurements and the model; tests/cases holds their inputs, tests/faults the planted faults |
 | doc/ | the datasheet, the design review table, design notes and plots |
 
