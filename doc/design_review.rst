@@ -144,7 +144,7 @@ and are listed in the table below.
        vout, bounce_ratio, reverse_charge and efficiency rows, and those
        runs fail if an extracted netlist is missing.
      - signoff/kordo.toml, by the layout key of each drawn cell
-     - closed: the level shifter, booster and transfer stage are drawn, and kordo simulates their extracted netlists for every row (signoff/kordo.toml, layout keys)
+     - closed: every leaf cell is drawn (the level shifter, booster, transfer stage, plate driver, non-overlap generator and flying capacitor), and kordo simulates their extracted netlists for every row (signoff/kordo.toml, layout keys); only the conventional transfer stage and the wires between cells are schematics
    * - R2-2
      - A gate resistor on Kordo's plate pull-up only, with the pull-down
        chain delayed to keep the lead, leaves the conventional netlist with

@@ -208,22 +208,23 @@ The figures count the PNP collector current alone. The PMOS models keep their ow
 
 ## 10 Area and layout
 
-The level shifter, booster and transfer stage are drawn by layout/core.tcl, with common-centroid gate resistors, and each passes DRC and LVS alone. The table gives the drawn areas and an estimate for the parts not drawn.
+Every leaf cell is drawn by layout/core.tcl from the kit's device generators, with common-centroid gate resistors in the transfer stage and equal delay-line units in the plate driver and the non-overlap generator, and each passes DRC and LVS alone (doc/notes/layout.md). The table gives the drawn areas, from `signoff run` of each cell's configuration on commit 21aa347.
 
-| Part | Area | Basis |
-|------|-----:|-------|
-| level shifter (one of two) | 442.9 um2 | drawn |
-| booster | 1166.7 um2 | drawn |
-| transfer stage | 2846.6 um2 | drawn |
-| drawn core, one cell each | 4456 um2 | drawn |
-| second level shifter | 443 um2 | drawn cell, repeated |
-| flying capacitors, 2 x 165 MIM units of 30 um x 30 um at a 31 um pitch | 317,000 um2 | estimate |
-| plate drivers and non-overlap generator | about 6,000 um2 | estimate |
-| whole macro, wiring included | about 0.33 mm2 | estimate |
+| Part | Outline | Area | Count in the macro |
+|------|---------|-----:|-------------------:|
+| level shifter | 12.33 um x 35.92 um | 442.9 um2 | 2 |
+| booster | 28.10 um x 41.52 um | 1166.7 um2 | 1 |
+| transfer stage | 38.22 um x 74.48 um | 2846.6 um2 | 1 |
+| plate driver | 123.37 um x 51.35 um | 6335.0 um2 | 2 |
+| non-overlap generator | 73.71 um x 32.43 um | 2390.4 um2 | 1 |
+| flying capacitor, 11 x 15 MIM units of 30 um x 30 um | 386.53 um x 489.47 um | 189,194.8 um2 | 2 |
+| cells of the macro, each counted as often as it is placed | | 398,349 um2 | |
 
-The flying capacitors take about 96 % of the macro. The 500 pF output capacitor and the 100 pF of die decoupling are outside it. The picture shows the three drawn cells.
+The flying capacitors take 95.0 % of the cells' area. The wires between cells and the supply ring are not drawn yet, so the macro's outline is not known. The 500 pF output capacitor and the 100 pF of die decoupling are outside it. The pictures show the five logic and switch cells, then one flying capacitor.
 
-![Drawn core: level shifter, booster, transfer stage](plots/core_layout.png)
+![Drawn cells: level shifter, booster, transfer stage, non-overlap generator, plate driver](plots/core_layout.png)
+
+![Drawn flying capacitor](plots/flying_cap_layout.png)
 
 ## 11 Verification status
 
@@ -234,7 +235,7 @@ signoff/pending lists every row not yet met and every part not yet built, each w
 | substrate_wells | 1.20 nC (tt) and 1.39 nC (ss_cold) of substrate charge per start-up, release 1 count | at most 1 nC, with the transfer wells switched in the drawn stage |
 | overload_rated_load | the 10 ohm short and its recovery not run; rated load 0.75 mA from release 1 | every device within 5.5 V, VOUT back at 3.1 V within 10 us |
 | bounce_best_timing | 1.03 against the conventional doubler's lowest in-window and whole-cycle bounce | at most 0.6 |
-| drawn_plate_driver, drawn_nonoverlap, drawn_flying_cap | not drawn | drawn, DRC and LVS clean, extracted inside kordo |
+| plate_driver:spec:ron_pulldown | 60.0 ohm at ss_cold with the diffusion contacts extracted (53.4 ohm with capacitance only) | at most 55 ohm |
 | conventional_transfer_drawn | the conventional doubler's transfer stage is a schematic in the bounce rows | drawn like Kordo's |
 | crossing_bounce_ratio | 0.605 at sf, 2.5 V | at most 0.6 |
 | crossing_booster_ron | 71.1 ohm at fs, -40 C, 1.7 V | at most 55 ohm |
