@@ -242,12 +242,14 @@ foreach direction {fall rise} {
 # ------------------------------------------------------------------
 # Offsets are taken between the starts of the EN and CLK source edges,
 # which are alike (1 ns through 200 ohm). Just before and just after are
-# 0.5 ns. At the three corners the clock-to-enq delay is 0.7 ns to 0.9 ns,
-# an EN edge up to 0.2 ns before the falling CLK edge still slows it, and
-# one 0.2 ns to 0.35 ns after that edge still pulls the master node past
-# mid-swing before the keeper restores it. An EN edge 0.5 ns away does
-# neither, so 0.5 ns lies just outside the gate's own timing window. The
-# aperture placement falls at one balance point and rises at the other.
+# 0.5 ns. On the schematic, at the three corners, the clock-to-enq delay
+# is 0.7 ns to 0.9 ns, an EN edge up to 0.2 ns before the falling CLK
+# edge still slows it, and one 0.2 ns to 0.35 ns after that edge still
+# pulls the master node past mid-swing before the keeper restores it. An
+# EN edge 0.5 ns away does neither, so 0.5 ns lies just outside the
+# gate's own timing window there. Drawn, the delay is 2.4 ns to 2.6 ns
+# at tt and 2.5 V. The aperture placement falls at one balance point and
+# rises at the other, wherever the gate puts them.
 set tclk    200e-9
 set tsettle 1e-6
 set just    0.5e-9
