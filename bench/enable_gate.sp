@@ -20,6 +20,9 @@ VGROUND VSS    0    0
 
 * The master starts in EN's state, so a short high phase is enough.
 * The falling CLK edge starts at 8 ns, and the EN edge offset from it.
+* Drawn, the flop needs more than 10 ns to settle near its balance
+* point at ss_cold, so the flop is judged 30 ns after the edge, well
+* inside the half period it has.
 VCLOCK  CLKSRC 0    PULSE(0 {vdd} 2n 1n 1n 5n {tclk})
 RCLOCK  CLKSRC CLK  200
 VENABLE ENSRC  0    PWL(0 {enstart} {8n + offset} {enstart} {9n + offset} {enend})
@@ -36,7 +39,7 @@ RENABLE ENSRC  EN   200
 * steps land on that grid can end one rounding error short of the stop
 * time, and its last sliver of a step then fails to converge.
 .option method=gear maxord=2
-.tran 1p 19.0037n 0 10p
+.tran 1p 39.0037n 0 10p
 
 .control
 let half = rail / 2
@@ -79,7 +82,7 @@ while direction lt 2
     run
 
     meas tran enq_start find V(XGATE.enq) at=7.5n
-    meas tran enq_end find V(XGATE.enq) at=19n
+    meas tran enq_end find V(XGATE.enq) at=39n
     if abs(enq_start - before) gt 0.1 * rail
       echo "error: the flop did not start in EN's state"
       quit 1
@@ -87,7 +90,7 @@ while direction lt 2
     let taken = abs(enq_end - after) lt 0.1 * rail
     let missed = abs(enq_end - before) lt 0.1 * rail
     if taken eq missed
-      echo "error: enq undecided 10 ns after the falling CLK edge at offset $&offset fs"
+      echo "error: enq undecided 30 ns after the falling CLK edge at offset $&offset fs"
       quit 1
     end
     if trial eq 0

@@ -435,6 +435,43 @@ start-up runs 164 s to 186 s.
      - 4
      - 57 s to 62 s
      -
+   * - startup, commit 9d5c054, six drawn cells with merged fingers
+     - 13 us, 0.2 ns
+     - 3
+     - 127 s to 134 s
+     -
+   * - steady, commit 9d5c054
+     - 3 us, 0.1 ns
+     - 9
+     - 45 s to 52 s
+     -
+   * - bounce (two netlists), commit 9d5c054
+     - 3 us, 0.1 ns
+     - 11
+     - 115 s to 154 s
+     -
+   * - model (four runs in turn), commit 9d5c054
+     - 3 x 4 us, 0.1 ns, and the standby run
+     - 3
+     - 213 s to 220 s
+     -
+   * - standby, commit 9d5c054
+     - 23.1 us, 2 ns in standby and 0.2 ns breakpoints after the wake
+     - 6
+     - 135 s to 156 s
+     -
+   * - enable, commit 9d5c054, the gate judged 30 ns after the edge
+     - about 39 ns a gate run, then 5.9 us of kordo at 0.1 ns
+     - 3
+     - 134 s to 136 s at tt and ff_hot (10 ns window), 166 s of CPU at ss_cold alone with the 30 ns window
+     -
+   * - slow_clock, commit 9d5c054
+     - 15 us, 0.5 ns
+     - 4
+     - 49 s to 53 s
+     -
+
+With every cell drawn, Magic's extraction gives a device for each finger, which more than doubled a steady run's CPU time (112 s at tt against 45 s to 57 s). Kordo therefore simulates each drawn cell with the parallel fingers of every MOS merged into one device of m fingers (scripts/merge_fingers.tcl, make merged), which gives 71 s for the same run with VOUT and efficiency unchanged to 0.1 mV and 0.001 %, and the rows of commit 9d5c054 above, measured in the CI run of that commit on six cores while a two-core CI run used the other two. Merging changes the order of the random draws of the mismatch samples, whose worst bounce ratio moved from 0.444 to 0.424.
 
 The pumped state settles within about 1 us from its initial condition (the
 largest drift of mean VOUT between the last two microseconds was 0.06 mV at

@@ -38,43 +38,43 @@ The macro has five pins, listed below.
 
 The datasheet, doc/datasheet.md, gives every figure at each corner with its source and run, the load curves, the comparison with the conventional doubler, the real-number model's records and the area. This section sums it up.
 
-The table below gives each row of the specification with its worst figure over the corners it names, from `signoff run signoff/kordo.toml` in the CI run of commit 1353e25 on a clean clone. In that run the level shifter, booster and transfer stage are simulated from their extracted layouts (capacitance only), and the non-overlap generator, the plate drivers, the flying capacitors and the wires between blocks are schematics with junction areas and estimated loads. Signoff therefore calls every figure a schematic one; it is extracted for the three drawn blocks and schematic for the rest.
+The table below gives each row of the specification with its worst figure over the corners it names, from `signoff run signoff/kordo.toml` in the CI run of commit 9d5c054 on a clean clone. In that run every leaf cell is simulated from its extracted layout (capacitance only), and only the wires between cells are estimated loads. Signoff calls the bounce figures schematic ones, because the conventional doubler's transfer stage, against which they are taken, is not drawn.
 
 | Row | Figure | Limit | Corners | Status |
 |-----|-------:|------:|---------|--------|
-| vout_typical | 3.184 V | at least 3.1 V | tt, VDD 1.7 V, 0.5 mA | met |
-| vout | 3.158 V (ss_cold) | at least 3.1 V | all three, VDD 1.7 V, 0.5 mA | met |
-| startup | 2.64 us (ss_cold) | at most 10 us | all three, VDD 1.7 V, 0.5 mA | met |
-| efficiency | 73.9 % | at least 60 % | tt, VDD 2.5 V, 0.5 mA | met |
-| reverse_charge | 0.474 pC (ss_cold) | at most 2 pC | all three, VDD 2.5 V, 0.5 mA | met |
-| idle_current | 0.311 mA | at most 0.5 mA | tt, VDD 2.5 V, no load | met |
-| bounce_ratio | 0.502 | at most 0.6 | tt, VDD 2.5 V, 0.5 mA | met |
-| bounce_ratio_corners (stretch) | 0.534 (ff_hot) | at most 0.6 | all three | met |
-| bounce_ratio_mismatch (stretch) | 0.511 (sample 8 of 8) | at most 0.6 | tt, eight fixed seeds | met |
-| model_agreement | 0.976 % (ss_cold) | at most 3 % | all three, corner supply, 0.5 mA | met |
+| vout_typical | 3.177 V | at least 3.1 V | tt, VDD 1.7 V, 0.5 mA | met |
+| vout | 3.149 V (ss_cold) | at least 3.1 V | all three, VDD 1.7 V, 0.5 mA | met |
+| startup | 2.66 us (ss_cold) | at most 10 us | all three, VDD 1.7 V, 0.5 mA | met |
+| efficiency | 71.7 % | at least 60 % | tt, VDD 2.5 V, 0.5 mA | met |
+| reverse_charge | 0.471 pC (ss_cold) | at most 2 pC | all three, VDD 2.5 V, 0.5 mA | met |
+| idle_current | 0.349 mA | at most 0.5 mA | tt, VDD 2.5 V, no load | met |
+| bounce_ratio | 0.378 | at most 0.6 | tt, VDD 2.5 V, 0.5 mA | met |
+| bounce_ratio_corners (stretch) | 0.643 (ff_hot) | at most 0.6 | all three | missed at ff_hot, listed |
+| bounce_ratio_mismatch (stretch) | 0.424 (sample 4 of 8) | at most 0.6 | tt, eight fixed seeds | met |
+| model_agreement | 1.098 % (ss_cold) | at most 3 % | all three, corner supply, 0.5 mA | met |
 
 The project adds rows of its own, from the design review, listed below.
 
 | Row | Figure | Limit | Corners | Status |
 |-----|-------:|------:|---------|--------|
-| bounce_ratio_cycle | 0.502 | at most 0.6 | tt, VDD 2.5 V, 0.5 mA | met |
-| device_voltage | 5.19 V (ss_cold, no load) | at most 5.5 V | all three, VDD 2.5 V, no load and 0.5 mA | met |
-| plate_lead | 1.860 ns (ff_hot, 2.5 V) | at least 1.2 ns | all three, VDD 1.7 V and 2.5 V, 0.5 mA | met |
+| bounce_ratio_cycle | 0.476 | at most 0.6 | tt, VDD 2.5 V, 0.5 mA | met |
+| device_voltage | 5.11 V (ss_cold, no load) | at most 5.5 V | all three, VDD 2.5 V, no load and 0.5 mA | met |
+| plate_lead | 2.298 ns (ff_hot, 2.5 V) | at least 1.2 ns | all three, VDD 1.7 V and 2.5 V, 0.5 mA | met |
 
-The enable and the low-power clock add the rows below, from the CI run of commit a8bff09 on a clean clone, with the same blocks extracted. That run met every row above too, with the bounce ratio at 0.503, the worst mismatch sample at 0.510 and every other figure within 0.2 % of the table.
+The enable and the low-power clock add the rows below, from the same run, except the EN-edge rows at ss_cold, which come from `signoff sim signoff/kordo.toml enable --corner ss_cold` with the clock gate judged 30 ns after the CLK edge (the CI run's gate search stopped at ss_cold, doc/notes/layout.md).
 
 | Row | Figure | Limit | Corners | Status |
 |-----|-------:|------:|---------|--------|
-| standby_current | 0.122 uA (ff_hot) | at most 1 uA | all three, VDD 2.5 V, no load, EN low, CLK at 5 MHz | met |
+| standby_current | 0.460 uA (ff_hot) | at most 1 uA | all three, VDD 2.5 V, no load, EN low, CLK at 5 MHz | met |
 | wake_time | 0.57 us | at most 1 us | all three, VDD 1.7 V, 0.5 mA applied as EN rises after 20 us of standby | met |
-| enable_phase | 97.88 ns (tt) | at least 95 ns | all three, VDD 2.5 V, 0.5 mA, EN edges about both CLK edges | met |
-| enable_reverse_charge | 0.474 pC (ss_cold) | at most 2 pC | all three, VDD 2.5 V, 0.5 mA, EN edges about both CLK edges | met |
-| vout_1mhz | 3.204 V (ss_cold) | at least 3.1 V | all three, VDD 1.7 V, 0.1 mA, CLK at 1 MHz | met |
-| idle_current_1mhz | 0.062 mA | at most 0.1 mA | tt, VDD 2.5 V, no load, CLK at 1 MHz | met |
+| enable_phase | 97.34 ns (ss_cold) | at least 95 ns | all three, VDD 2.5 V, 0.5 mA, EN edges about both CLK edges | met |
+| enable_reverse_charge | 0.471 pC (ss_cold) | at most 2 pC | all three, VDD 2.5 V, 0.5 mA, EN edges about both CLK edges | met |
+| vout_1mhz | 3.200 V (ss_cold) | at least 3.1 V | all three, VDD 1.7 V, 0.1 mA, CLK at 1 MHz | met |
+| idle_current_1mhz | 0.070 mA | at most 0.1 mA | tt, VDD 2.5 V, no load, CLK at 1 MHz | met |
 
 The gate and its benches are described in doc/notes/enable.md, with each figure at each corner.
 
-The corners are tt (2.1 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high resistance, low capacitance) and ff_hot (ff, 2.5 V, 85 C, low resistance, high capacitance). A row that names a supply runs at that supply at every corner. The whole-cycle bounce ratio guards the windowed one against a peak after the 10 ns window, and the lead bound comes from the sweep in doc/notes/lead_window.md. The bounce of both netlists peaks 7.7 ns to 9.1 ns after the clock edge. The plan's detector on the falling plate held the lead but moved the conventional doubler's bounce after the window, so a fixed slowing of the pull-up start holds the lead at the fs crossings instead (doc/notes/lead_fs.md). The conventional doubler's bounce depends strongly on its plate timing. Swept over the ramp and lead of its plates (doc/notes/fairness.md), its lowest bounce with the peak inside the window is 22.0 mV, against which Kordo's 22.6 mV (schematic) gives 1.03, so the bounce advantage holds only against the shared driver. The corner crossings (doc/notes/crossings.md) meet every row of the specification, with the plate lead at least 1.60 ns, but the bounce ratio reads 0.605 at sf and the booster 71 ohm at fs and -40 C. The start-up sends 1.2 nC to 1.4 nC into the substrate through the transfer PMOS drains (doc/notes/substrate.md), above the 1 nC allowed. Each of these is listed in signoff/pending. The plan's 4 ns to 6 ns plate ramps and the 10 ns end of the rising plate at ss_cold are not reached (doc/notes/plates.md). doc/design_review.rst holds the review findings and what covers each.
+The corners are tt (2.1 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high resistance, low capacitance) and ff_hot (ff, 2.5 V, 85 C, low resistance, high capacitance). A row that names a supply runs at that supply at every corner. The whole-cycle bounce ratio guards the windowed one against a peak after the 10 ns window, and the lead bound comes from the sweep in doc/notes/lead_window.md. With every cell drawn, the bounce of both netlists peaks 9.8 ns to 11.2 ns after the clock edge, at the end of the window, which at ff_hot drops the conventional doubler's windowed figure and so misses the stretch row there (doc/notes/layout.md). The plan's detector on the falling plate held the lead but moved the conventional doubler's bounce after the window, so a fixed slowing of the pull-up start holds the lead at the fs crossings instead (doc/notes/lead_fs.md). The conventional doubler's bounce depends strongly on its plate timing. Swept over the ramp and lead of its plates (doc/notes/fairness.md), its lowest bounce with the peak inside the window is 22.0 mV, against which Kordo's 22.6 mV (schematic) gives 1.03, so the bounce advantage holds only against the shared driver. The corner crossings (doc/notes/crossings.md) meet every row of the specification, with the plate lead at least 1.60 ns, but the bounce ratio reads 0.605 at sf and the booster 71 ohm at fs and -40 C. The start-up sends 1.2 nC to 1.4 nC into the substrate through the transfer PMOS drains (doc/notes/substrate.md), above the 1 nC allowed. Each of these is listed in signoff/pending. The plan's 4 ns to 6 ns plate ramps and the 10 ns end of the rising plate at ss_cold are not reached (doc/notes/plates.md). doc/design_review.rst holds the review findings and what covers each.
 
 Every leaf cell is drawn by layout/core.tcl from the kit's device generators, and each is signed off alone on its extracted layout by a configuration of its own (signoff/CELL.toml), with zero DRC errors and an LVS match. The table below gives their areas and rows at each corner, with the schematic figure beside them. The figures of the level shifter, booster and transfer stage come from the CI run of commit 1353e25, those of the plate driver, non-overlap generator and flying capacitor from `signoff sim` of each configuration's bench at each corner on commit 21aa347. The booster is sized for fs at 27 C and 1.7 V, where its NMOS is weakest (doc/notes/switches.md). The plate driver's configuration extracts resistance as well as capacitance, so its row counts the diffusion contacts, which the models leave out, and its pull-down misses the 55 ohm budget by 5 ohm there (doc/notes/layout.md, listed in signoff/pending). Kordo's own benches extract capacitance only.
 

@@ -52,62 +52,66 @@ The signed-off corners are tt (tt, 2.1 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high
 
 ## 4 Electrical characteristics
 
-Every figure in this section comes from `signoff run signoff/kordo.toml` in the CI run of commit 1353e25 on a clean clone, unless a column says otherwise. In that run the level shifter, booster and transfer stage are simulated from their extracted layouts (capacitance only), and the non-overlap generator, the plate drivers, the flying capacitors and the wires between blocks are schematics with junction areas and estimated loads. The source column reads "extracted core" for such runs, and sign-off itself calls them schematic figures because the plate drivers and the non-overlap generator are not drawn. The table gives the specification's rows (Kordo specification, section 6) at each signed-off corner.
+Every figure in this section comes from `signoff run signoff/kordo.toml` in the CI run of commit 9d5c054 on a clean clone with an empty HOME, unless a column says otherwise. In that run every leaf cell (level shifters, booster, transfer stage, plate drivers, non-overlap generator and flying capacitors) is simulated from its extracted layout (capacitance only, each MOS's parallel fingers merged), and only the wires between cells are estimated loads. The source column reads "extracted" for such runs. Sign-off itself calls the bounce rows schematic figures, because the conventional doubler's transfer stage is not drawn. The table gives the specification's rows (Kordo specification, section 6) at each signed-off corner.
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Source |
 |-----------|------------|------:|---:|--------:|-------:|--------|
-| VOUT | VDD 1.7 V, 0.5 mA | at least 3.1 V | 3.184 V | 3.158 V | 3.202 V | extracted core |
-| Start-up, 0 V to 90 % of VOUT | VDD 1.7 V, 0.5 mA | at most 10 us | 2.33 us | 2.64 us | 2.14 us | extracted core |
-| Reverse charge per edge | VDD 2.5 V, 0.5 mA | at most 2 pC | 0.452 pC | 0.474 pC | 0.423 pC | extracted core |
-| No-load input current | VDD 2.5 V | at most 0.5 mA (tt) | 0.311 mA | 0.297 mA | 0.328 mA | extracted core |
-| Efficiency | VDD 2.5 V, 0.5 mA | at least 60 % (tt) | 73.9 % | 74.4 % | 73.1 % | extracted core |
-| Bounce ratio, windowed | VDD 2.5 V, 0.5 mA | at most 0.6 (tt; stretch elsewhere) | 0.502 | 0.496 | 0.534 | extracted core |
-| Bounce ratio, eight mismatch samples | VDD 2.5 V, 0.5 mA, tt | at most 0.6 (stretch) | 0.496 to 0.511 | | | extracted core |
-| Model VOUT against the transistors | corner supply, 0.5 mA | at most 3 % | 0.031 % | 0.976 % | 0.013 % | model against extracted core |
+| VOUT | VDD 1.7 V, 0.5 mA | at least 3.1 V | 3.177 V | 3.149 V | 3.196 V | extracted |
+| Start-up, 0 V to 90 % of VOUT | VDD 1.7 V, 0.5 mA | at most 10 us | 2.34 us | 2.66 us | 2.15 us | extracted |
+| Reverse charge per edge | VDD 2.5 V, 0.5 mA | at most 2 pC | 0.451 pC | 0.471 pC | 0.423 pC | extracted |
+| No-load input current | VDD 2.5 V | at most 0.5 mA (tt) | 0.349 mA | 0.334 mA | 0.368 mA | extracted |
+| Efficiency | VDD 2.5 V, 0.5 mA | at least 60 % (tt) | 71.7 % | 72.4 % | 71.0 % | extracted |
+| Bounce ratio, windowed | VDD 2.5 V, 0.5 mA | at most 0.6 (tt; stretch elsewhere) | 0.378 | 0.377 | 0.643 (stretch missed) | extracted, conventional transfer stage as schematic |
+| Bounce ratio, eight mismatch samples | VDD 2.5 V, 0.5 mA, tt | at most 0.6 (stretch) | 0.342 to 0.424 | | | as above |
+| Model VOUT against the transistors | corner supply, 0.5 mA | at most 3 % | 0.033 % | 1.098 % | 0.011 % | model against extracted |
 
-The project holds three more rows of its own, from the design review, which the table below gives at the same corners.
+At ff_hot both netlists' bounce peaks fall just after the 10 ns window (Kordo at 11.2 ns, the conventional doubler at 10.3 ns), so the conventional doubler's windowed bounce is 20.9 mV against 37.8 mV over the whole cycle, and the windowed ratio misses its stretch bound there while the whole-cycle ratio is 0.516 (doc/notes/layout.md). The project holds three more rows of its own, from the design review, which the table below gives at the same corners.
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Source |
 |-----------|------------|------:|---:|--------:|-------:|--------|
-| Bounce ratio, whole cycle | VDD 2.5 V, 0.5 mA | at most 0.6 (tt) | 0.502 | 0.496 | 0.534 | extracted core |
-| Largest PMOS gate voltage | VDD 2.5 V, no load | at most 5.5 V | 5.08 V | 5.19 V | 5.03 V | extracted core |
-| Plate lead at mid-swing | VDD 2.5 V, 0.5 mA | at least 1.2 ns | 1.889 ns | 1.873 ns | 1.860 ns | extracted core |
-| Plate lead at mid-swing | VDD 1.7 V, 0.5 mA | at least 1.2 ns | 3.455 ns | 4.201 ns | 2.949 ns | extracted core |
+| Bounce ratio, whole cycle | VDD 2.5 V, 0.5 mA | at most 0.6 (tt) | 0.476 | 0.462 | 0.516 | extracted, conventional transfer stage as schematic |
+| Largest PMOS gate voltage | VDD 2.5 V, no load | at most 5.5 V | 5.01 V | 5.11 V | 4.99 V | extracted |
+| Plate lead at mid-swing | VDD 2.5 V, 0.5 mA | at least 1.2 ns | 2.376 ns | 2.402 ns | 2.298 ns | extracted |
+| Plate lead at mid-swing | VDD 1.7 V, 0.5 mA | at least 1.2 ns | 4.239 ns | 5.255 ns | 3.571 ns | extracted |
 
 The steady bench also gives the figures below, which no row binds. They are printed so that a change in the switching can be seen.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Source |
 |-----------|------------|---:|--------:|-------:|--------|
-| Input current | VDD 2.5 V, 0.5 mA | 1.299 mA | 1.284 mA | 1.316 mA | extracted core |
-| Input current | VDD 1.7 V, 0.5 mA | 1.202 mA | 1.197 mA | 1.211 mA | extracted core |
-| Efficiency | VDD 1.7 V, 0.5 mA | 77.9 % | 77.6 % | 77.8 % | extracted core |
-| Turn-off path charge per edge | VDD 2.5 V, 0.5 mA | 5.21 pC | 4.78 pC | 5.73 pC | extracted core |
-| Booster back-conduction per edge | VDD 2.5 V, 0.5 mA | 1.11 pC | 0.95 pC | 1.45 pC | extracted core |
-| Booster back-conduction per edge | VDD 2.5 V, no load | 2.21 pC | 1.83 pC | 2.93 pC | extracted core |
-| Plate ramp, rising and falling (10 % to 90 %) | VDD 2.5 V, 0.5 mA | 2.61, 3.04 ns | 2.51, 2.82 ns | 2.66, 3.27 ns | extracted core |
-| Rising plate at 90 %, after the clock edge | VDD 1.7 V, 0.5 mA | 14.0 ns | 15.6 ns | 12.7 ns | extracted core |
-| Die VDD bounce, Kordo and conventional | VDD 2.5 V, 0.5 mA | 24.1, 47.9 mV | 29.3, 59.1 mV | 19.2, 36.0 mV | extracted core |
-| Time of the largest deviation after the clock edge, Kordo and conventional | VDD 2.5 V, 0.5 mA | 8.89, 8.13 ns | 8.57, 7.70 ns | 9.12, 8.57 ns | extracted core |
+| Input current | VDD 2.5 V, 0.5 mA | 1.335 mA | 1.319 mA | 1.355 mA | extracted |
+| Input current | VDD 1.7 V, 0.5 mA | 1.228 mA | 1.222 mA | 1.237 mA | extracted |
+| Efficiency | VDD 1.7 V, 0.5 mA | 76.1 % | 75.8 % | 76.0 % | extracted |
+| Turn-off path charge per edge | VDD 2.5 V, 0.5 mA | 5.87 pC | 5.38 pC | 6.43 pC | extracted |
+| Booster back-conduction per edge | VDD 2.5 V, 0.5 mA | 1.38 pC | 1.11 pC | 1.78 pC | extracted |
+| Booster back-conduction per edge | VDD 2.5 V, no load | 2.72 pC | 2.15 pC | 3.46 pC | extracted |
+| Plate ramp, rising and falling (10 % to 90 %) | VDD 2.5 V, 0.5 mA | 3.22, 3.82 ns | 3.19, 3.59 ns | 3.21, 4.02 ns | extracted |
+| First plate motion after the clock edge | VDD 2.5 V, 0.5 mA | 3.73 ns | 3.68 ns | 3.73 ns | extracted |
+| Rising plate at 90 %, after the clock edge | VDD 1.7 V, 0.5 mA | 17.7 ns | 20.2 ns | 15.8 ns | extracted |
+| Die VDD bounce, Kordo and conventional | VDD 2.5 V, 0.5 mA | 16.6, 44.0 mV | 23.0, 61.0 mV | 13.5, 20.9 mV | extracted, conventional transfer stage as schematic |
+| Die VDD bounce over the whole cycle, Kordo and conventional | VDD 2.5 V, 0.5 mA | 23.8, 50.1 mV | 28.2, 61.0 mV | 19.5, 37.8 mV | as above |
+| Time of the largest deviation after the clock edge, Kordo and conventional | VDD 2.5 V, 0.5 mA | 10.82, 10.11 ns | 10.58, 9.77 ns | 11.20, 10.32 ns | as above |
 
-The normalised load at the specification point is I_norm = I_load / (C_f f) = 0.5 mA / (300 pF x 5 MHz) = 0.33. The output resistance that the model takes from the transistors at the corner supply is 323 ohm at tt, 459 ohm at ss_cold and 281 ohm at ff_hot, against the specification's estimate of about 330 ohm for the flying capacitors' slow-switching resistance alone (Kordo specification, section 3). V_oc lies 40 mV to 50 mV below 2 VDD, so the pair is a straight-line fit from no load to 1 mA, not a split of the losses.
+The normalised load at the specification point is I_norm = I_load / (C_f f) = 0.5 mA / (300 pF x 5 MHz) = 0.33. The output resistance that the model takes from the transistors at the corner supply is 320 ohm at tt, 470 ohm at ss_cold and 279 ohm at ff_hot (same run), against the specification's estimate of about 330 ohm for the flying capacitors' slow-switching resistance alone (Kordo specification, section 3). V_oc lies 40 mV to 50 mV below 2 VDD, so the pair is a straight-line fit from no load to 1 mA, not a split of the losses.
 
 ### 4.1 Enable, standby and the 1 MHz clock
 
-EN is taken by a clock gate at the CLK pin on the falling CLK edge, so the pump stops and restarts only with whole phases. With EN low the right plate stays up and its transfer device holds VOUT, and CLK may keep running. The table gives the rows of the modes from `signoff run signoff/kordo.toml` in the CI run of commit a8bff09 on a clean clone, with the same blocks extracted as above (doc/notes/enable.md).
+EN is taken by a clock gate at the CLK pin on the falling CLK edge, so the pump stops and restarts only with whole phases. With EN low the right plate stays up and its transfer device holds VOUT, and CLK may keep running. The table gives the rows of the modes from the same run as above (doc/notes/enable.md), with every cell extracted.
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Source |
 |-----------|------------|------:|---:|--------:|-------:|--------|
-| Standby supply current | VDD 2.5 V, no load, EN low, CLK at 5 MHz | at most 1 uA | 0.090 uA | 0.084 uA | 0.122 uA | extracted core |
-| Wake time, VOUT within 10 mV of its settled value | VDD 1.7 V, 0.5 mA applied as EN rises after 20 us of standby | at most 1 us | 0.57 us | 0.57 us | 0.57 us | extracted core |
-| Shortest plate phase over EN edges | VDD 2.5 V, 0.5 mA, EN edges 0.5 ns before and after each CLK edge, at the gate's aperture and mid-phase | at least 95 ns | 97.88 ns | 97.91 ns | 97.91 ns | extracted core |
-| Reverse charge per edge over EN edges | as above | at most 2 pC | 0.452 pC | 0.474 pC | 0.423 pC | extracted core |
+| Standby supply current | VDD 2.5 V, no load, EN low, CLK at 5 MHz | at most 1 uA | 0.434 uA | 0.432 uA | 0.460 uA | extracted |
+| Wake time, VOUT within 10 mV of its settled value | VDD 1.7 V, 0.5 mA applied as EN rises after 20 us of standby | at most 1 us | 0.57 us | 0.57 us | 0.57 us | extracted |
+| Shortest plate phase over EN edges | VDD 2.5 V, 0.5 mA, EN edges 0.5 ns before and after each CLK edge, at the gate's aperture and mid-phase | at least 95 ns | 97.36 ns | 97.34 ns | 97.44 ns | extracted |
+| Reverse charge per edge over EN edges | as above | at most 2 pC | 0.451 pC | 0.471 pC | 0.422 pC | extracted |
+
+Of the standby current, 0.42 uA to 0.44 uA flows in the non-overlap generator, whose drawn clock gate toggles its own wiring with CLK, against 0.08 uA to 0.11 uA on the schematic. The EN-edge figures at ss_cold come from `signoff sim signoff/kordo.toml enable --corner ss_cold` on commit 9d5c054 with the clock gate judged 30 ns after the CLK edge, because in the CI run the drawn flop had not settled 10 ns after the edge near its balance point and the gate search stopped (doc/notes/layout.md). The 1 MHz idle current runs at tt alone, where its row binds.
 
 A microcontroller may slow CLK to 1 MHz while the load stays at or below 0.1 mA. The table gives that mode from the same run.
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Source |
 |-----------|------------|------:|---:|--------:|-------:|--------|
-| VOUT | VDD 1.7 V, 0.1 mA, CLK at 1 MHz | at least 3.1 V | 3.225 V | 3.204 V | 3.243 V | extracted core |
-| No-load input current | VDD 2.5 V, CLK at 1 MHz | at most 0.1 mA (tt) | 0.062 mA | 0.059 mA | 0.066 mA | extracted core; ss_cold and ff_hot from `signoff sim` on the circuits of commit 7030c8a |
+| VOUT | VDD 1.7 V, 0.1 mA, CLK at 1 MHz | at least 3.1 V | 3.222 V | 3.200 V | 3.240 V | extracted |
+| No-load input current | VDD 2.5 V, CLK at 1 MHz | at most 0.1 mA (tt) | 0.070 mA | | | extracted |
 
 ## 5 Load and maximum load
 
@@ -236,13 +240,14 @@ signoff/pending lists every row not yet met and every part not yet built, each w
 | overload_rated_load | the 10 ohm short and its recovery not run; rated load 0.75 mA from release 1 | every device within 5.5 V, VOUT back at 3.1 V within 10 us |
 | bounce_best_timing | 1.03 against the conventional doubler's lowest in-window and whole-cycle bounce | at most 0.6 |
 | plate_driver:spec:ron_pulldown | 60.0 ohm at ss_cold with the diffusion contacts extracted (53.4 ohm with capacitance only) | at most 55 ohm |
+| bounce_ratio_corners_ff_hot | 0.643 at ff_hot, both bounce peaks just after the window | at most 0.6 (stretch) |
 | conventional_transfer_drawn | the conventional doubler's transfer stage is a schematic in the bounce rows | drawn like Kordo's |
 | crossing_bounce_ratio | 0.605 at sf, 2.5 V | at most 0.6 |
 | crossing_booster_ron | 71.1 ohm at fs, -40 C, 1.7 V | at most 55 ohm |
 | crossing_modes | standby, EN-edge and 1 MHz benches not run at the crossings | run at the crossings and met |
 | crossing_back_conduction | 2.93 pC at ff_hot, 2.5 V, no load | at most 2 pC |
-| plate_ramp | 2.4 ns to 3.3 ns | 4 ns to 6 ns (plan) |
-| plate_rise_end | 15.6 ns at ss_cold, 1.7 V | within 10 ns (plan) |
+| plate_ramp | 3.1 ns to 4.0 ns | 4 ns to 6 ns (plan) |
+| plate_rise_end | 20.2 ns at ss_cold, 1.7 V | within 10 ns (plan) |
 | model_records | load step at ss_cold 12 % short of the transistors' and settling 1.0 us early; harmonics above 20 MHz up to 32 dB low | compared and matched |
 
-The corners were crossed outside CI at ss 85 C, ff -40 C, ff 85 C at 1.7 V, sf, fs (27 C and -40 C) and with the passive corners swapped, with the bounce bench at each and eight mismatch samples at fs and -40 C (doc/notes/crossings.md, `make crossings` on commit 1353e25). Every row of the specification holds there, with VOUT of 3.149 V at ss and 85 C as the lowest and a plate lead of at least 1.60 ns. Three planted faults are caught by `signoff run` (CI run of commit 1353e25): a flying capacitor at half its size (the vout row, 3.081 V at ss_cold; in release 1 the same patch raised the model's R_out at tt from 322 ohm to 430 ohm and its ripple at 1 mA from 90 mV to 140 mV, from `signoff sim signoff/kordo.toml model --corner tt` on a patched copy of commit 7dd0f49), the left turn-off PMOS wired across its gate resistor in the layout and schematic alike (the reverse_charge row, 31.0 pC to 37.1 pC per edge), and a gate-resistor segment shorted by metal in the layout (LVS of the transfer stage). The macro holds no synthesised logic, so no logic bench or logic fault applies.
+The corners were crossed outside CI at ss 85 C, ff -40 C, ff 85 C at 1.7 V, sf, fs (27 C and -40 C) and with the passive corners swapped, with the bounce bench at each and eight mismatch samples at fs and -40 C (doc/notes/crossings.md, `make crossings` on commit 1353e25). Every row of the specification holds there, with VOUT of 3.149 V at ss and 85 C as the lowest and a plate lead of at least 1.60 ns. Three planted faults are caught by `signoff run` (CI run of commit 1353e25): a flying capacitor at half its size (the vout row, 3.081 V at ss_cold; in release 1 the same patch raised the model's R_out at tt from 322 ohm to 430 ohm and its ripple at 1 mA from 90 mV to 140 mV, from `signoff sim signoff/kordo.toml model --corner tt` on a patched copy of commit 7dd0f49), the left turn-off PMOS wired across its gate resistor in the layout and schematic alike (the reverse_charge row, 31.0 pC to 37.1 pC per edge), and a gate-resistor segment shorted by metal in the layout (LVS of the transfer stage). With every cell drawn (CI run of commit 9d5c054) the first reads 3.073 V at ss_cold and the second 35.1 pC to 40.8 pC per edge, and each new cell's configuration plants a layout fault that LVS catches: a shorted delay-line resistor in the plate driver, a shorted dead-time resistor in the non-overlap generator and a flying capacitor drawn one row of units short. The macro holds no synthesised logic, so no logic bench or logic fault applies.

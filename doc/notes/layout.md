@@ -27,8 +27,9 @@ Each failure met while the cells were drawn is listed with its cause and fix.
 6. The plate driver's PLATE label at the left end of its bar put about 60 um of the 3 um bar in series in a resistance extraction, 0.8 ohm. The label sits on the centre line above the final rows.
 7. The plate driver's and the non-overlap generator's procedures each defined a procedure track_via, with different arguments, and Tcl keeps the last one read. The plate driver's is track_via2.
 8. The final pull-down reads 60.0 ohm at ss_cold on a resistance extraction of the plate driver, against 53.4 ohm with capacitance only and 53.3 ohm on the schematic. The extra 6.6 ohm is the diffusion contacts (185 ohm each on n+ in Magic's rules) and the strips, which the models leave out, and the metal straps add about 0.5 ohm. The figure moves with the finger count (67.7, 60.0, 59.1 and 58.5 ohm at 2, 4, 5 and 8 fingers of 38 um), and Xdn4 at 46 um reads 51.65 ohm. The pull-up reads 57.0 ohm. Widening Xdn4 changes the driver that both netlists share and so both bounces, so it is left to the work on the pull-down's last segments, and the row stands open in signoff/pending.
-9. With all six cells extracted, the plates move later and more slowly than on the schematics: at 2.5 V first motion is 3.7 ns after the clock edge against 2.9 ns, and the edges take 3.1 ns to 4.0 ns against 2.4 ns to 3.3 ns (CI run of commit 21aa347). The wiring on the delay-line and predriver nodes and the longer dead time cause it. Both netlists' bounce peaks moved from 7.7 ns to 9.1 ns after the clock edge to 10.3 ns to 11.2 ns, just after the specification's 10 ns window. At ff_hot the conventional doubler's windowed bounce fell to 20.9 mV against 37.9 mV over the whole cycle, so the stretch row on the bounce ratio at every corner reads 0.648 there, against 0.6, while the whole-cycle ratio is 0.515. The plates are retimed with the bounce work on the pull-down's last segments, and the miss stands in signoff/pending.
+9. The enable bench's search for the clock gate's aperture judged the flop 10 ns after the falling CLK edge. Drawn, the flop took up to 10.03 ns to settle near its balance point at ss_cold and 2.5 V, so the CI run of commit 9d5c054 stopped there with the flop undecided and gave no EN-edge figure at ss_cold. The search now judges the flop 30 ns after the edge, well inside the half period that the gate gives it.
+10. With all six cells extracted, the plates move later and more slowly than on the schematics: at 2.5 V first motion is 3.7 ns after the clock edge against 2.9 ns, and the edges take 3.1 ns to 4.0 ns against 2.4 ns to 3.3 ns (CI runs of commits 21aa347 and 9d5c054). The wiring on the delay-line and predriver nodes and the longer dead time cause it. Both netlists' bounce peaks moved from 7.7 ns to 9.1 ns after the clock edge to 10.3 ns to 11.2 ns, just after the specification's 10 ns window. At ff_hot the conventional doubler's windowed bounce fell to 20.9 mV against 37.9 mV over the whole cycle, so the stretch row on the bounce ratio at every corner reads 0.643 there (0.648 before the fingers were merged), against 0.6, while the whole-cycle ratio is 0.516. The plates are retimed with the bounce work on the pull-down's last segments, and the miss stands in signoff/pending.
 
 ## 3 Clock gate, drawn
 
-The drawn clock gate takes EN to its output 2.57 ns after a falling CLK edge and 2.35 ns after a rising one at tt and 2.5 V, against 0.72 ns on the schematic (the enable bench's nominal clock-to-enq figures, `signoff sim signoff/kordo.toml enable --corner tt` on commit 9b9ea4a with the list of cells repaired, and the CI run of commit a8bff09). Its minimum devices now drive their own wiring. The output only has to settle within the half period after the falling edge, and the enable rows still hold, with the shortest phase at 97.36 ns and the reverse charge at 0.451 pC in that run.
+The drawn clock gate takes EN to its output 2.57 ns after a falling CLK edge and 2.35 ns after a rising one at tt and 2.5 V, against 0.72 ns on the schematic (the enable bench's nominal clock-to-enq figures, `signoff sim signoff/kordo.toml enable --corner tt` on commit 9b9ea4a with the list of cells repaired, and the CI run of commit a8bff09). Its minimum devices now drive their own wiring. The output only has to settle within the half period after the falling edge, and the enable rows still hold, with the shortest phase at 97.36 ns and the reverse charge at 0.451 pC in that run. The same wiring, toggled by CLK, raises the standby current at 2.5 V from 0.08 uA to 0.12 uA on the schematic to 0.43 uA to 0.46 uA, of which 0.42 uA to 0.44 uA flows in the non-overlap generator (CI run of commit 9d5c054), still within the 1 uA row.
