@@ -435,43 +435,43 @@ start-up runs 164 s to 186 s.
      - 4
      - 57 s to 62 s
      -
-   * - startup, commit 9d5c054, six drawn cells with merged fingers
+   * - startup, commit 682ebb0, six drawn cells with merged fingers
      - 13 us, 0.2 ns
      - 3
-     - 127 s to 134 s
+     - 126 s to 135 s
      -
-   * - steady, commit 9d5c054
+   * - steady, commit 682ebb0
      - 3 us, 0.1 ns
      - 9
-     - 45 s to 52 s
+     - 54 s to 62 s
      -
-   * - bounce (two netlists), commit 9d5c054
+   * - bounce (two netlists), commit 682ebb0
      - 3 us, 0.1 ns
      - 11
-     - 115 s to 154 s
+     - 114 s to 136 s
      -
-   * - model (four runs in turn), commit 9d5c054
+   * - model (four runs in turn), commit 682ebb0
      - 3 x 4 us, 0.1 ns, and the standby run
      - 3
-     - 213 s to 220 s
+     - 249 s to 263 s
      -
-   * - standby, commit 9d5c054
+   * - standby, commit 682ebb0
      - 23.1 us, 2 ns in standby and 0.2 ns breakpoints after the wake
      - 6
-     - 135 s to 156 s
+     - 139 s to 145 s
      -
-   * - enable, commit 9d5c054, the gate judged 30 ns after the edge
+   * - enable, commit 682ebb0, the gate judged 30 ns after the edge
      - about 39 ns a gate run, then 5.9 us of kordo at 0.1 ns
      - 3
-     - 134 s to 136 s at tt and ff_hot (10 ns window), 166 s of CPU at ss_cold alone with the 30 ns window
+     - 150 s to 157 s
      -
-   * - slow_clock, commit 9d5c054
+   * - slow_clock, commit 682ebb0
      - 15 us, 0.5 ns
      - 4
-     - 49 s to 53 s
+     - 52 s to 58 s
      -
 
-With every cell drawn, Magic's extraction gives a device for each finger, which more than doubled a steady run's CPU time (112 s at tt against 45 s to 57 s). Kordo therefore simulates each drawn cell with the parallel fingers of every MOS merged into one device of m fingers (scripts/merge_fingers.tcl, make merged), which gives 71 s for the same run with VOUT and efficiency unchanged to 0.1 mV and 0.001 %, and the rows of commit 9d5c054 above, measured in the CI run of that commit on six cores while a two-core CI run used the other two. Merging changes the order of the random draws of the mismatch samples, whose worst bounce ratio moved from 0.444 to 0.424.
+With every cell drawn, Magic's extraction gives a device for each finger, which more than doubled a steady run's CPU time (112 s at tt against 45 s to 57 s). Kordo therefore simulates each drawn cell with the parallel fingers of every MOS merged into one device of m fingers (scripts/merge_fingers.tcl, make merged), which gives 71 s for the same run with VOUT and efficiency unchanged to 0.1 mV and 0.001 %, and the rows of commit 682ebb0 above, measured in the CI run of that commit on six cores while a two-core CI run used the other two. Merging changes the order of the random draws of the mismatch samples, whose worst bounce ratio moved from 0.444 to 0.424.
 
 The pumped state settles within about 1 us from its initial condition (the
 largest drift of mean VOUT between the last two microseconds was 0.06 mV at
@@ -512,3 +512,13 @@ with an empty HOME.
      - 2941 s
      - 2373 s
      - 458 s
+   * - commit 682ebb0, every cell drawn, fingers merged, `taskset -c 2-7`
+     - 6
+     - 1183 s
+     - 804 s
+     - 151 s
+   * - commit 682ebb0, `taskset -c 0,1`, at the same time as the run above
+     - 2
+     - 2918 s
+     - 2276 s
+     - 424 s

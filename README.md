@@ -38,7 +38,7 @@ The macro has five pins, listed below.
 
 The datasheet, doc/datasheet.md, gives every figure at each corner with its source and run, the load curves, the comparison with the conventional doubler, the real-number model's records and the area. This section sums it up.
 
-The table below gives each row of the specification with its worst figure over the corners it names, from `signoff run signoff/kordo.toml` in the CI run of commit 9d5c054 on a clean clone. In that run every leaf cell is simulated from its extracted layout (capacitance only), and only the wires between cells are estimated loads. Signoff calls the bounce figures schematic ones, because the conventional doubler's transfer stage, against which they are taken, is not drawn.
+The table below gives each row of the specification with its worst figure over the corners it names, from `signoff run signoff/kordo.toml` in the CI run of commit 682ebb0 on a clean clone. In that run every leaf cell is simulated from its extracted layout (capacitance only), and only the wires between cells are estimated loads. Signoff calls the bounce figures schematic ones, because the conventional doubler's transfer stage, against which they are taken, is not drawn.
 
 | Row | Figure | Limit | Corners | Status |
 |-----|-------:|------:|---------|--------|
@@ -61,7 +61,7 @@ The project adds rows of its own, from the design review, listed below.
 | device_voltage | 5.11 V (ss_cold, no load) | at most 5.5 V | all three, VDD 2.5 V, no load and 0.5 mA | met |
 | plate_lead | 2.298 ns (ff_hot, 2.5 V) | at least 1.2 ns | all three, VDD 1.7 V and 2.5 V, 0.5 mA | met |
 
-The enable and the low-power clock add the rows below, from the same run, except the EN-edge rows at ss_cold, which come from `signoff sim signoff/kordo.toml enable --corner ss_cold` with the clock gate judged 30 ns after the CLK edge (the CI run's gate search stopped at ss_cold, doc/notes/layout.md).
+The enable and the low-power clock add the rows below, from the same run,.
 
 | Row | Figure | Limit | Corners | Status |
 |-----|-------:|------:|---------|--------|
@@ -105,7 +105,7 @@ On a fresh machine two commands do all the set-up and work. Each installs tclsh 
 | `make`       | main job: draws the layouts, then runs the start-up and steady benches at the typical corner, printing their figures and rows; it exits non-zero when a row at tt is missed |
 | `make check` | the tests of the project's own measurements and the layout, then `signoff run` on signoff/kordo.toml and on each drawn block's configuration, over every corner; this is the test command that CI runs |
 
-`bash .ci/run` on a clean clone with an empty HOME took 1000 s on eight cores (commit a8bff09), of which the kordo spec check took 702 s and its faults 174 s. It took 2941 s restricted to two cores (`taskset -c 0,1`, commit a8bff09, while `make` ran on a fresh clone on the other cores), of which the kordo spec check took 2373 s and its faults 458 s. Both runs ended SIGNOFF PASS for kordo and for each drawn block, and `make` on a fresh clone with an empty HOME passed in 224 s. Before the enable and 1 MHz rows it took 631 s on eight cores (commit f2abaaf, whose circuits and benches are those of 1353e25), of which the kordo spec check took 423 s and its faults 132 s. It took 1806 s restricted to two cores (`taskset -c 0,1`, commit 1353e25, while other runs used the remaining cores), of which the kordo spec check, with the model bench, took 1340 s and its two planted faults 385 s. It ended SIGNOFF PASS for kordo and for each drawn block, and every planted fault was caught. doc/design_review.rst gives the time of each bench.
+`bash .ci/run` on a clean clone with an empty HOME, with every cell drawn and extracted, took 1183 s on six cores (`taskset -c 2-7`, commit 682ebb0), of which the kordo spec check took 804 s and its faults 151 s, and 2918 s on two cores (`taskset -c 0,1`, the same commit, run at the same time), of which the kordo spec check took 2276 s and its faults 424 s. Both ended SIGNOFF PASS for kordo and for each drawn cell but the plate driver, whose configuration ends SIGNOFF OPEN on its listed pull-down row, and `make` on a fresh clone with an empty HOME passed in 222 s on six cores. Before the plate drivers, non-overlap generator and flying capacitors were drawn, it took 1000 s on eight cores (commit a8bff09), of which the kordo spec check took 702 s and its faults 174 s. It took 2941 s restricted to two cores (`taskset -c 0,1`, commit a8bff09, while `make` ran on a fresh clone on the other cores), of which the kordo spec check took 2373 s and its faults 458 s. Both runs ended SIGNOFF PASS for kordo and for each drawn block, and `make` on a fresh clone with an empty HOME passed in 224 s. Before the enable and 1 MHz rows it took 631 s on eight cores (commit f2abaaf, whose circuits and benches are those of 1353e25), of which the kordo spec check took 423 s and its faults 132 s. It took 1806 s restricted to two cores (`taskset -c 0,1`, commit 1353e25, while other runs used the remaining cores), of which the kordo spec check, with the model bench, took 1340 s and its two planted faults 385 s. It ended SIGNOFF PASS for kordo and for each drawn block, and every planted fault was caught. doc/design_review.rst gives the time of each bench.
 
 Other targets are listed below. The records run outside CI, and their results are kept in the notes under doc/notes and in the datasheet.
 

@@ -52,7 +52,7 @@ The signed-off corners are tt (tt, 2.1 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high
 
 ## 4 Electrical characteristics
 
-Every figure in this section comes from `signoff run signoff/kordo.toml` in the CI run of commit 9d5c054 on a clean clone with an empty HOME, unless a column says otherwise. In that run every leaf cell (level shifters, booster, transfer stage, plate drivers, non-overlap generator and flying capacitors) is simulated from its extracted layout (capacitance only, each MOS's parallel fingers merged), and only the wires between cells are estimated loads. The source column reads "extracted" for such runs. Sign-off itself calls the bounce rows schematic figures, because the conventional doubler's transfer stage is not drawn. The table gives the specification's rows (Kordo specification, section 6) at each signed-off corner.
+Every figure in this section comes from `signoff run signoff/kordo.toml` in the CI run of commit 682ebb0 on a clean clone with an empty HOME, unless a column says otherwise. In that run every leaf cell (level shifters, booster, transfer stage, plate drivers, non-overlap generator and flying capacitors) is simulated from its extracted layout (capacitance only, each MOS's parallel fingers merged), and only the wires between cells are estimated loads. The source column reads "extracted" for such runs. Sign-off itself calls the bounce rows schematic figures, because the conventional doubler's transfer stage is not drawn. The table gives the specification's rows (Kordo specification, section 6) at each signed-off corner.
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Source |
 |-----------|------------|------:|---:|--------:|-------:|--------|
@@ -104,7 +104,7 @@ EN is taken by a clock gate at the CLK pin on the falling CLK edge, so the pump 
 | Shortest plate phase over EN edges | VDD 2.5 V, 0.5 mA, EN edges 0.5 ns before and after each CLK edge, at the gate's aperture and mid-phase | at least 95 ns | 97.36 ns | 97.34 ns | 97.44 ns | extracted |
 | Reverse charge per edge over EN edges | as above | at most 2 pC | 0.451 pC | 0.471 pC | 0.422 pC | extracted |
 
-Of the standby current, 0.42 uA to 0.44 uA flows in the non-overlap generator, whose drawn clock gate toggles its own wiring with CLK, against 0.08 uA to 0.11 uA on the schematic. The EN-edge figures at ss_cold come from `signoff sim signoff/kordo.toml enable --corner ss_cold` on commit 9d5c054 with the clock gate judged 30 ns after the CLK edge, because in the CI run the drawn flop had not settled 10 ns after the edge near its balance point and the gate search stopped (doc/notes/layout.md). The 1 MHz idle current runs at tt alone, where its row binds.
+Of the standby current, 0.42 uA to 0.44 uA flows in the non-overlap generator, whose drawn clock gate toggles its own wiring with CLK, against 0.08 uA to 0.11 uA on the schematic. The 1 MHz idle current runs at tt alone, where its row binds.
 
 A microcontroller may slow CLK to 1 MHz while the load stays at or below 0.1 mA. The table gives that mode from the same run.
 
@@ -250,4 +250,4 @@ signoff/pending lists every row not yet met and every part not yet built, each w
 | plate_rise_end | 20.2 ns at ss_cold, 1.7 V | within 10 ns (plan) |
 | model_records | load step at ss_cold 12 % short of the transistors' and settling 1.0 us early; harmonics above 20 MHz up to 32 dB low | compared and matched |
 
-The corners were crossed outside CI at ss 85 C, ff -40 C, ff 85 C at 1.7 V, sf, fs (27 C and -40 C) and with the passive corners swapped, with the bounce bench at each and eight mismatch samples at fs and -40 C (doc/notes/crossings.md, `make crossings` on commit 1353e25). Every row of the specification holds there, with VOUT of 3.149 V at ss and 85 C as the lowest and a plate lead of at least 1.60 ns. Three planted faults are caught by `signoff run` (CI run of commit 1353e25): a flying capacitor at half its size (the vout row, 3.081 V at ss_cold; in release 1 the same patch raised the model's R_out at tt from 322 ohm to 430 ohm and its ripple at 1 mA from 90 mV to 140 mV, from `signoff sim signoff/kordo.toml model --corner tt` on a patched copy of commit 7dd0f49), the left turn-off PMOS wired across its gate resistor in the layout and schematic alike (the reverse_charge row, 31.0 pC to 37.1 pC per edge), and a gate-resistor segment shorted by metal in the layout (LVS of the transfer stage). With every cell drawn (CI run of commit 9d5c054) the first reads 3.073 V at ss_cold and the second 35.1 pC to 40.8 pC per edge, and each new cell's configuration plants a layout fault that LVS catches: a shorted delay-line resistor in the plate driver, a shorted dead-time resistor in the non-overlap generator and a flying capacitor drawn one row of units short. The macro holds no synthesised logic, so no logic bench or logic fault applies.
+The corners were crossed outside CI at ss 85 C, ff -40 C, ff 85 C at 1.7 V, sf, fs (27 C and -40 C) and with the passive corners swapped, with the bounce bench at each and eight mismatch samples at fs and -40 C (doc/notes/crossings.md, `make crossings` on commit 1353e25). Every row of the specification holds there, with VOUT of 3.149 V at ss and 85 C as the lowest and a plate lead of at least 1.60 ns. Three planted faults are caught by `signoff run` (CI run of commit 1353e25): a flying capacitor at half its size (the vout row, 3.081 V at ss_cold; in release 1 the same patch raised the model's R_out at tt from 322 ohm to 430 ohm and its ripple at 1 mA from 90 mV to 140 mV, from `signoff sim signoff/kordo.toml model --corner tt` on a patched copy of commit 7dd0f49), the left turn-off PMOS wired across its gate resistor in the layout and schematic alike (the reverse_charge row, 31.0 pC to 37.1 pC per edge), and a gate-resistor segment shorted by metal in the layout (LVS of the transfer stage). With every cell drawn (CI run of commit 682ebb0) the first reads 3.073 V at ss_cold and the second 35.1 pC to 40.8 pC per edge, and each new cell's configuration plants a layout fault that LVS catches: a shorted delay-line resistor in the plate driver, a shorted dead-time resistor in the non-overlap generator and a flying capacitor drawn one row of units short. The macro holds no synthesised logic, so no logic bench or logic fault applies.
