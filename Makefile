@@ -55,8 +55,10 @@ layout: tools
 	    layout/core.tcl < /dev/null
 
 # Kordo simulates Magic's extraction of each drawn cell with its
-# parallel fingers merged into one device, which cuts a transient's CPU
-# time by about 40 % and changes no figure (scripts/merge_fingers.tcl).
+# parallel fingers merged into one device (scripts/merge_fingers.tcl),
+# which cuts a transient's CPU time by about 40 % and moves VOUT by
+# under 0.1 mV. The mismatch samples draw their random numbers in
+# another order.
 # The flying capacitor has no MOS, so Magic's own extraction is used.
 MERGED := nonoverlap plate_driver level_shifter booster transfer
 

@@ -78,25 +78,31 @@ proc device {name model x y width fingers parameters} {
     centre $name mvnfet,mvpfet $x $y
 }
 
-# Move a generated cell so that its shapes on the given layers are
-# centred on x y
-proc centre {name layers x y} {
+# Bounding box in um of a placed cell's shapes on the given layers
+proc extent {name layers} {
     select cell $name
     select clear
     select area $layers
-    lassign [select bbox] x1 y1 x2 y2
+    set bounds [lmap value [select bbox] {expr {$value / 200.0}}]
+    select clear
+    return $bounds
+}
+
+# Move a generated cell so that its shapes on the given layers are
+# centred on x y
+proc centre {name layers x y} {
+    lassign [extent $name $layers] x1 y1 x2 y2
     select cell $name
-    set dx [expr {$x - ($x1 + $x2) / 400.0}]
-    set dy [expr {$y - ($y1 + $y2) / 400.0}]
-    move [format %.3fum $dx] [format %.3fum $dy]
+    move [format %.3fum [expr {$x - ($x1 + $x2) / 2.0}]] [format %.3fum [expr {$y - ($y1 + $y2) / 2.0}]]
     select clear
 }
 
-# Row of res_high_po_1p41 segments centred on x y, running upwards. The
+# Row of res_high_po segments centred on x y, running upwards, 1.41 um
+# wide unless another fixed-width model is given. At that width the
 # generator sets them 1.89 um apart, with a 1.31 um by 2.1 um metal1
 # head at each end.
-proc resistor_row {name x y length count} {
-    kit_cell sky130_fd_pr__res_high_po_1p41 $name l [list l $length nx $count guard 0]
+proc resistor_row {name x y length count {model sky130_fd_pr__res_high_po_1p41}} {
+    kit_cell $model $name l [list l $length nx $count guard 0]
     centre $name xhrpoly $x $y
 }
 
@@ -1011,9 +1017,7 @@ proc nonoverlap {} {
     set head [expr {$resistor_length / 2.0 + 1.0}]
     set x_resistor [expr {$logic_end + 2.5}]
     foreach resistor {XR1 XR2} capacitor {XC1 XC2} {
-        kit_cell sky130_fd_pr__res_high_po_0p35 $resistor l \
-            [list l $resistor_length nx 1 guard 0]
-        centre $resistor xhrpoly $x_resistor 0
+        resistor_row $resistor $x_resistor 0 $resistor_length 1 sky130_fd_pr__res_high_po_0p35
         set cap_left [expr {$x_resistor + 2.6}]
         set cap_right [expr {$cap_left + $cap_side}]
         kit_cell sky130_fd_pr__cap_mim_m3_1 $capacitor w [list w $cap_side l $cap_side]
@@ -1103,20 +1107,6 @@ proc nonoverlap {} {
     pin VSS 6 m1 [expr {$x_min + 0.04}] -0.165 [expr {$logic_end - 0.04}] 0.165
 
     write_cell nonoverlap
-}
-
-# ------------------------------------------------------------------
-# Flying capacitor helpers
-# ------------------------------------------------------------------
-
-# Bounding box in um of a placed cell's shapes on the given layers
-proc extent {name layers} {
-    select cell $name
-    select clear
-    select area $layers
-    set bounds [lmap value [select bbox] {expr {$value / 200.0}}]
-    select clear
-    return $bounds
 }
 
 # ------------------------------------------------------------------
@@ -1268,12 +1258,6 @@ proc track_via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-proc kit_transistor {name model x y width fingers parameters} {
-    kit_cell $model $name w [dict merge \
-        [dict create w [expr {$width / double($fingers)}] nf $fingers guard 0] $parameters]
-    centre $name mvnfet,mvpfet $x $y
-}
-
 # Logic device with strip 0 on x0. PMOS sit on y with their gate
 # contacts below, NMOS hang from y with their gate contacts above.
 proc logic_device {name model width fingers length x0 y} {
@@ -1281,9 +1265,9 @@ proc logic_device {name model width fingers length x0 y} {
     set tall  [expr {$width / double($fingers)}]
     set x [expr {$x0 + $fingers * $pitch / 2.0}]
     if {[string match *pfet* $model]} {
-        kit_transistor $name $model $x [expr {$y + $tall / 2.0}] $width $fingers [list l $length topc 0 botc 1]
+        device $name $model $x [expr {$y + $tall / 2.0}] $width $fingers [list l $length topc 0 botc 1]
     } else {
-        kit_transistor $name $model $x [expr {$y - $tall / 2.0}] $width $fingers [list l $length topc 1 botc 0]
+        device $name $model $x [expr {$y - $tall / 2.0}] $width $fingers [list l $length topc 1 botc 0]
     }
 }
 
@@ -1373,7 +1357,7 @@ proc final_segment {name model width fingers x0 y rail_strap plate_strap stack_f
     set length 0.5
     set pitch [finger_pitch $length]
     set tall  [expr {$width / double($fingers)}]
-    kit_transistor $name $model [expr {$x0 + $fingers * $pitch / 2.0}] [expr {$y + $tall / 2.0}] \
+    device $name $model [expr {$x0 + $fingers * $pitch / 2.0}] [expr {$y + $tall / 2.0}] \
         $width $fingers [list l $length topc 0 botc 1]
 
     for {set k 0} {$k <= $fingers} {incr k} {
@@ -1415,12 +1399,6 @@ proc final_segment {name model width fingers x0 y rail_strap plate_strap stack_f
     track_via2 $xg $gate_y
     dict lappend net_drops $net $xg
     return [expr {$x0 + $fingers * $pitch}]
-}
-
-# Row of res_high_po segments centred on x y, running upwards
-proc kit_resistors {name model x y length count} {
-    kit_cell $model $name l [list l $length nx $count guard 0]
-    centre $name xhrpoly $x $y
 }
 
 # Via stack from a metal1 ring band up to a metal3 strap, over y1 y2
@@ -1617,12 +1595,12 @@ proc plate_driver {} {
     set x [expr {$last + 0.145 + 2.41 + 1.0}]
     set row_y [expr {[dict get $tracks puf_slow] - 0.35}]
     set x_pfr [expr {$x + 0.64}]
-    kit_resistors XpfR sky130_fd_pr__res_high_po_0p35 $x_pfr $row_y $start_length 1
+    resistor_row XpfR $x_pfr $row_y $start_length 1 sky130_fd_pr__res_high_po_0p35
     set y_pfr_top [head $row_y $start_length 1]
     set y_pfr_low [head $row_y $start_length -1]
     set x_ur [expr {$x_pfr + 0.64 + 1.0 + 1.47}]
     set delay_y [expr {([dict get $tracks PD] + [dict get $tracks gp2s]) / 2.0}]
-    kit_resistors XuR sky130_fd_pr__res_high_po_0p35 $x_ur $delay_y $delay_length 3
+    resistor_row XuR $x_ur $delay_y $delay_length 3 sky130_fd_pr__res_high_po_0p35
     set resistors [list \
         $x_pfr $y_pfr_top puf_slow $y_pfr_low puf \
         [expr {$x_ur - 0.83}] [head $delay_y $delay_length 1] puf [head $delay_y $delay_length -1] ur2 \
@@ -1648,7 +1626,7 @@ proc plate_driver {} {
 
     # Pull-down resistor column
     set x_dr [expr {$last + 0.145 + 2.41 + 1.0 + 1.47}]
-    kit_resistors XdR sky130_fd_pr__res_high_po_0p35 $x_dr $delay_y $delay_length 3
+    resistor_row XdR $x_dr $delay_y $delay_length 3 sky130_fd_pr__res_high_po_0p35
     lappend resistors \
         [expr {$x_dr - 0.83}] [head $delay_y $delay_length 1] pdf [head $delay_y $delay_length -1] dr2 \
         $x_dr                 [head $delay_y $delay_length 1] dm2 [head $delay_y $delay_length -1] dr3 \
