@@ -67,8 +67,8 @@ Xo1p   PH1    x1     VDD  VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16   l=0.5 ad=4.6
 
 * Dead-time delay to the PH2 gate. The phase output drives the poly
 * directly, so the RC rather than gate delays sets most of t_d.
-XR1    PH1    r1     VSS  sky130_fd_pr__res_high_po_0p35 l=2.5  $ t_d near 2.2 ns at ss_cold
-XC1    r1     VSS        sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XR1    PH1    r1     VSS  sky130_fd_pr__res_high_po_0p35 l=2.5  $ t_d near 2.4 ns at ss_cold drawn
+XC1    r1     VSS        sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 Xs1n   fb1    r1     VSS  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58   ps=4.58  $ one gate between the RC node and the NAND
 Xs1p   fb1    r1     VDD  VDD   sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 ad=1.16  as=1.16  pd=8.58   ps=8.58
 
@@ -84,7 +84,7 @@ Xo2n   PH2    x2     VSS  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=8    l=0.5 ad=2.3
 Xo2p   PH2    x2     VDD  VDD   sky130_fd_pr__pfet_g5v0d10v5 w=16   l=0.5 ad=4.64  as=4.64  pd=32.58  ps=32.58
 
 XR2    PH2    r2     VSS  sky130_fd_pr__res_high_po_0p35 l=2.5
-XC2    r2     VSS        sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XC2    r2     VSS        sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 Xs2n   fb2    r2     VSS  VSS   sky130_fd_pr__nfet_g5v0d10v5 w=2    l=0.5 ad=0.58  as=0.58  pd=4.58   ps=4.58
 Xs2p   fb2    r2     VDD  VDD   sky130_fd_pr__pfet_g5v0d10v5 w=4    l=0.5 ad=1.16  as=1.16  pd=8.58   ps=8.58
 

@@ -11,29 +11,29 @@ Xpbn     pub      PU       VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5 
 Xpbp     pub      PU       VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
 Xpfn     puf      pub      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58  $ four segment gates and the delay line
 Xpfp     puf_slow pub      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8     l=0.5         ad=2.32   as=2.32   pd=16.58   ps=16.58
-XpfR     puf_slow puf      VSS  sky130_fd_pr__res_high_po_0p35 l=3  $ slows the pull-up start by about 0.4 ns, so the lead holds at fs
-Xdbn     pdb      PD       VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58  $ four segment gates
-Xdbp     pdb      PD       VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8     l=0.5         ad=2.32   as=2.32   pd=16.58   ps=16.58
+XpfR     puf_slow puf      VSS  sky130_fd_pr__res_high_po_0p35 l=1.5  $ slows the pull-up start, so the lead holds at fs
+Xdbn     pdb      PD       VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=8     l=0.5         ad=2.32   as=2.32   pd=16.58   ps=16.58  $ four segment gates, the falling plate starts early
+Xdbp     pdb      PD       VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=16    l=0.5         ad=4.64   as=4.64   pd=32.58   ps=32.58
 Xdfn     pdf      pdb      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58  $ delay line only
 Xdfp     pdf      pdb      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8     l=0.5         ad=2.32   as=2.32   pd=16.58   ps=16.58
 
 * ------------------------------------------------------------------
 * Pull-up delay line
 * ------------------------------------------------------------------
-XuR2    puf      ur2      VSS  sky130_fd_pr__res_high_po_0p35 l=8  $ near 1.1 ns a step
-XuC2    ur2      VSS       sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XuR2    puf      ur2      VSS  sky130_fd_pr__res_high_po_0p35 l=8  $ about 1.7 ns a step drawn, tt and 2.5 V
+XuC2    ur2      VSS       sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5  $ under the pull-down's 7 um, so the last pull-up segment is on within 9.2 ns at ss and 85 C
 Xum2n    um2      ur2      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58  $ one gate a stage, so the RC sets the step
 Xum2p    um2      ur2      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
 Xut2n    ut2      um2      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1     l=0.5         ad=0.29   as=0.29   pd=2.58    ps=2.58
 Xut2p    ut2      um2      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58
 
 XuR3    um2      ur3      VSS  sky130_fd_pr__res_high_po_0p35 l=8
-XuC3    ur3      VSS       sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XuC3    ur3      VSS       sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 Xum3n    um3      ur3      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58
 Xum3p    um3      ur3      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
 
 XuR4    um3      ur4      VSS  sky130_fd_pr__res_high_po_0p35 l=8
-XuC4    ur4      VSS       sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XuC4    ur4      VSS       sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 Xum4n    um4      ur4      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58
 Xum4p    um4      ur4      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
 Xut4n    ut4      um4      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1     l=0.5         ad=0.29   as=0.29   pd=2.58    ps=2.58
@@ -42,7 +42,7 @@ Xut4p    ut4      um4      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=2     l=0.5 
 * ------------------------------------------------------------------
 * Pull-down delay line
 * ------------------------------------------------------------------
-XdR2    pdf      dr2      VSS  sky130_fd_pr__res_high_po_0p35 l=8  $ near 1.1 ns a step
+XdR2    pdf      dr2      VSS  sky130_fd_pr__res_high_po_0p35 l=8  $ about 1.8 ns a step drawn, tt and 2.5 V
 XdC2    dr2      VSS       sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 Xdm2n    dm2      dr2      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58
 Xdm2p    dm2      dr2      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
@@ -103,7 +103,7 @@ Xgn4na   gn4      pdb      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=6     l=0.5 
 Xgn4nb   gn4      dm4      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1     l=0.5         ad=0.29   as=0.29   pd=2.58    ps=2.58
 Xgn4pa   gn4s     pdb      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=16    l=0.5         ad=4.64   as=4.64   pd=32.58   ps=32.58  $ 38 um of segment gate within the step
 Xgn4pb   gn4      dm4      gn4s VDD  sky130_fd_pr__pfet_g5v0d10v5 w=16    l=0.5         ad=4.64   as=4.64   pd=32.58   ps=32.58
-Xdn1     PLATE    gn1      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=12    l=0.5         ad=3.48   as=3.48   pd=24.58   ps=24.58  $ first step, moves the falling pump node at once
+Xdn1     PLATE    gn1      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=16    l=0.5         ad=4.64   as=4.64   pd=32.58   ps=32.58  $ first step, moves the falling pump node at once and releases the rising plate early
 Xdn2     PLATE    gn2      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=8     l=0.5         ad=2.32   as=2.32   pd=16.58   ps=16.58  $ second step
 Xdn3     PLATE    gn3      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=12    l=0.5  nf=2   ad=1.74   as=3.48   pd=12.58   ps=25.16  $ third step
 Xdn4     PLATE    gn4      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=38    l=0.5  nf=4   ad=5.51   as=8.265  pd=39.16   ps=58.74  $ whole device 55 ohm at ss_cold, VGS 1.7 V

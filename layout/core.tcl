@@ -874,7 +874,7 @@ proc nonoverlap {} {
         Xs2p    p    4      1        0.5
     }
     set resistor_length 2.5
-    set cap_side        10
+    set cap_side        7
     foreach {name type width fingers length} $table {
         dict set sizes $name [list $type $width $fingers $length]
     }
@@ -1436,16 +1436,18 @@ proc plate_driver {} {
         Xup4   246  24  12
     }
     set pulldown {
-        Xdn1    12   2   0
+        Xdn1    16   2   0
         Xdn2     8   1   0
         Xdn3    12   2   0
         Xdn4    38   4   1
     }
 
-    # Delay lines: res_high_po_0p35 lengths and the MIM side
-    set delay_length 8
-    set start_length 3
-    set cap_side     7
+    # Delay lines: res_high_po_0p35 lengths and the MIM side of each
+    # line's units
+    set delay_length  8
+    set start_length  1.5
+    set up_cap_side   6.5
+    set down_cap_side 7
 
     # Logic columns: gate net, then PMOS and NMOS as name width
     # fingers length and the net of each strip
@@ -1476,7 +1478,7 @@ proc plate_driver {} {
         ut4      {Xgp4pb 1 1 0.5 {VDD gp4}}                {Xgp4nb 10 2 0.5 {gp4s VSS gp4s}}
     }
     set pulldown_chain {
-        PD       {Xdbp   8 2 0.5 {VDD pdb VDD}}            {Xdbn   4 1 0.5 {VSS pdb}}
+        PD       {Xdbp  16 4 0.5 {VDD pdb VDD pdb VDD}}    {Xdbn   8 2 0.5 {VSS pdb VSS}}
         pdb      {Xdfp   8 2 0.5 {VDD pdf VDD}}            {Xdfn   4 1 0.5 {VSS pdf}}
         pdb      {Xgn1p 10 2 0.5 {VDD gn1 VDD}}            {Xgn1n  8 2 0.5 {VSS gn1 VSS}}
         dr2      {Xdm2p  4 1 0.5 {VDD dm2}}                {Xdm2n  2 1 0.5 {VSS dm2}}
@@ -1567,7 +1569,7 @@ proc plate_driver {} {
     # MIM row below the logic. The generator's metal3 plate reaches
     # 0.2 um past the top plate, and 1.66 um on its right for the
     # bottom plate's contact.
-    set cap_half [expr {$cap_side / 2.0 + 0.2}]
+    set cap_half [expr {max($up_cap_side, $down_cap_side) / 2.0 + 0.2}]
     set cap_y [expr {$p_ring_y1 - 1.0 - $cap_half}]
     set bottom [expr {$cap_y - $cap_half - 1.0 - 0.41}]
 
@@ -1705,19 +1707,16 @@ proc plate_driver {} {
     # MIM units
     # ------------------------------------------------------------------
     # A row under each chain, top plates up to their tracks on metal4
-    set cap_pitch [expr {$cap_side + 1.86 + 1.5}]
-    set x [expr {$pullup_x1 + 2.0}]
-    foreach name {XuC2 XuC3 XuC4} net {ur2 ur3 ur4} {
-        lappend caps $name $x $net
-        set x [expr {$x + $cap_pitch}]
+    foreach {x side names nets} [list \
+            [expr {$pullup_x1 + 2.0}]   $up_cap_side   {XuC2 XuC3 XuC4} {ur2 ur3 ur4} \
+            [expr {$pulldown_x1 + 2.0}] $down_cap_side {XdC2 XdC3 XdC4} {dr2 dr3 dr4}] {
+        foreach name $names net $nets {
+            lappend caps $name $x $net $side
+            set x [expr {$x + $side + 1.86 + 1.5}]
+        }
     }
-    set x [expr {$pulldown_x1 + 2.0}]
-    foreach name {XdC2 XdC3 XdC4} net {dr2 dr3 dr4} {
-        lappend caps $name $x $net
-        set x [expr {$x + $cap_pitch}]
-    }
-    foreach {name x net} $caps {
-        kit_cell sky130_fd_pr__cap_mim_m3_1 $name w [list w $cap_side l $cap_side nx 1 ny 1]
+    foreach {name x net side} $caps {
+        kit_cell sky130_fd_pr__cap_mim_m3_1 $name w [list w $side l $side nx 1 ny 1]
         centre $name m3 $x $cap_y
         set xl [expr {$x - 0.7}]
         set to [dict get $tracks $net]
@@ -1726,7 +1725,7 @@ proc plate_driver {} {
         dict lappend net_drops $net $xl
 
         # Bottom plate down to the VSS ring
-        rect m3 [expr {$x - 3.0}] [expr {$bottom + 0.05}] [expr {$x + 3.0}] [expr {$cap_y - $cap_half + 0.1}]
+        rect m3 [expr {$x - 3.0}] [expr {$bottom + 0.05}] [expr {$x + 3.0}] [expr {$cap_y - $side / 2.0 - 0.1}]
         foreach dx {-2.4 -1.2 0 1.2 2.4} {
             stack [expr {$x + $dx}] [expr {$bottom + 0.205}] m3
         }
