@@ -9,9 +9,9 @@
 * ------------------------------------------------------------------
 Xpbn     pub      PU       VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58  $ light load on the phase line
 Xpbp     pub      PU       VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
-Xpfn     puf      pub      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58  $ four segment gates and the delay line
+Xpfn     puf      pub      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=8     l=0.5         ad=2.32   as=2.32   pd=16.58   ps=16.58  $ four segment gates and the delay line, every pull-up off before the first pull-down
 Xpfp     puf_slow pub      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8     l=0.5         ad=2.32   as=2.32   pd=16.58   ps=16.58
-XpfR     puf_slow puf      VSS  sky130_fd_pr__res_high_po_0p35 l=1.5  $ slows the pull-up start, so the lead holds at fs
+XpfR     puf_slow puf      VSS  sky130_fd_pr__res_high_po_0p35 l=1  $ slows the pull-up start, so the lead holds at fs
 Xdbn     pdb      PD       VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=8     l=0.5         ad=2.32   as=2.32   pd=16.58   ps=16.58  $ four segment gates, the falling plate starts early
 Xdbp     pdb      PD       VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=16    l=0.5         ad=4.64   as=4.64   pd=32.58   ps=32.58
 Xdfn     pdf      pdb      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58  $ delay line only
@@ -21,7 +21,7 @@ Xdfp     pdf      pdb      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8     l=0.5 
 * Pull-up delay line
 * ------------------------------------------------------------------
 XuR2    puf      ur2      VSS  sky130_fd_pr__res_high_po_0p35 l=8  $ about 1.7 ns a step drawn, tt and 2.5 V
-XuC2    ur2      VSS       sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5  $ under the pull-down's 7 um, so the last pull-up segment is on within 9.2 ns at ss and 85 C
+XuC2    ur2      VSS       sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5  $ under the pull-down's 7 um, so the last pull-up segment is on by 9.3 ns at ss and 85 C
 Xum2n    um2      ur2      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5         ad=0.58   as=0.58   pd=4.58    ps=4.58  $ one gate a stage, so the RC sets the step
 Xum2p    um2      ur2      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5         ad=1.16   as=1.16   pd=8.58    ps=8.58
 Xut2n    ut2      um2      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1     l=0.5         ad=0.29   as=0.29   pd=2.58    ps=2.58
@@ -78,7 +78,7 @@ Xgp3pa   gp3      puf      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=6     l=0.5 
 Xgp3pb   gp3      um3      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1     l=0.5         ad=0.29   as=0.29   pd=2.58    ps=2.58
 Xgp4na   gp4      puf      gp4s VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10    l=0.5         ad=2.9    as=2.9    pd=20.58   ps=20.58  $ 246 um of segment gate within the step
 Xgp4nb   gp4s     ut4      VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=10    l=0.5         ad=2.9    as=2.9    pd=20.58   ps=20.58
-Xgp4pa   gp4      puf      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=12    l=0.5         ad=3.48   as=3.48   pd=24.58   ps=24.58  $ turn-off of the largest segment
+Xgp4pa   gp4      puf      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=24    l=0.5         ad=6.96   as=6.96   pd=48.58   ps=48.58  $ turn-off of the largest segment, about 0.5 ns ahead of the first pull-down at 2.5 V
 Xgp4pb   gp4      ut4      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=1     l=0.5         ad=0.29   as=0.29   pd=2.58    ps=2.58
 Xup1     PLATE    gp1      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=8     l=0.5         ad=2.32   as=2.32   pd=16.58   ps=16.58  $ first step, a few mA in saturation
 Xup2     PLATE    gp2      VDD  VDD  sky130_fd_pr__pfet_g5v0d10v5 w=16    l=0.5  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16  $ second step

@@ -1445,7 +1445,7 @@ proc plate_driver {} {
     # Delay lines: res_high_po_0p35 lengths and the MIM side of each
     # line's units
     set delay_length  8
-    set start_length  1.5
+    set start_length  1
     set up_cap_side   6.5
     set down_cap_side 7
 
@@ -1463,7 +1463,7 @@ proc plate_driver {} {
     }
     set pullup_chain {
         PU       {Xpbp   4 1 0.5 {VDD pub}}                {Xpbn   2 1 0.5 {VSS pub}}
-        pub      {Xpfp   8 2 0.5 {VDD puf_slow VDD}}       {Xpfn   4 1 0.5 {VSS puf}}
+        pub      {Xpfp   8 2 0.5 {VDD puf_slow VDD}}       {Xpfn   8 2 0.5 {VSS puf VSS}}
         puf      {Xgp1p  6 2 0.5 {VDD gp1 VDD}}            {Xgp1n  4 1 0.5 {VSS gp1}}
         ur2      {Xum2p  4 1 0.5 {VDD um2}}                {Xum2n  2 1 0.5 {VSS um2}}
         um2      {Xut2p  2 1 0.5 {VDD ut2}}                {Xut2n  1 1 0.5 {VSS ut2}}
@@ -1474,7 +1474,7 @@ proc plate_driver {} {
         um3      {Xgp3pb 1 1 0.5 {VDD gp3}}                {Xgp3nb 4 1 0.5 {gp3s VSS}}
         ur4      {Xum4p  4 1 0.5 {VDD um4}}                {Xum4n  2 1 0.5 {VSS um4}}
         um4      {Xut4p  2 1 0.5 {VDD ut4}}                {Xut4n  1 1 0.5 {VSS ut4}}
-        puf      {Xgp4pa 12 3 0.5 {VDD gp4 VDD gp4}}       {Xgp4na 10 2 0.5 {gp4s gp4 gp4s}}
+        puf      {Xgp4pa 24 6 0.5 {VDD gp4 VDD gp4 VDD gp4 VDD}} {Xgp4na 10 2 0.5 {gp4s gp4 gp4s}}
         ut4      {Xgp4pb 1 1 0.5 {VDD gp4}}                {Xgp4nb 10 2 0.5 {gp4s VSS gp4s}}
     }
     set pulldown_chain {
