@@ -309,8 +309,9 @@ non-overlap generator and plate drivers as schematics.
 ====================================
 
 The plan of release 2 was reviewed by reading and hand calculation before
-its design work. The table below holds its findings, DR-24 to DR-27, with the
-run that covers each. Figures marked as extracted come from kordo with the
+its design work. The table below holds its findings, DR-24 to DR-27, and
+DR-28, which a crossing run with every cell drawn found, with the run that
+covers each. Figures marked as extracted come from kordo with the
 level shifter, booster and transfer stage extracted and the non-overlap
 generator and plate drivers as schematics.
 
@@ -372,6 +373,13 @@ generator and plate drivers as schematics.
        shortest phase 97.88 ns over EN edges placed about both CLK edges
        and at the bisected aperture; wake 0.57 us (CI run of commit
        a8bff09, extracted core; doc/notes/enable.md)
+   * - DR-28
+     - Drawn cells: conventional bounce peak 11.3 ns after the edge at
+       ss, 85 C, 2.5 V; ratio 3.19.
+     - moderate
+     - Earlier plate edges, ramps kept.
+     - crossing row bounce_ratio_ss_hot
+     - closed: 0.318 (doc/notes/bounce_window.md)
 
 5 CPU time
 ==========

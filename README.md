@@ -20,7 +20,7 @@ The clock enters the non-overlap generator, whose two phases drive the plate dri
                                             RGL, RGR, MAL, MAR)  --> VOUT
 ```
 
-Each plate driver divides its final pull-up and pull-down into four segments, which a poly-MIM delay line turns on about 1.6 ns apart at tt and which all turn off together, so that both plate edges are ramped. A poly resistor slows the start of the pull-up, so that the falling plate leads by at least 1.2 ns at mid-swing even at the fs corner, where the pull-down NMOS is the weak device. At each clock edge the outgoing side's UP is cleared at once, and its turn-off PMOS ties the transfer gate to VOUT before either plate moves. The incoming side's turn-off PMOS is released only once its own plate is up, and its transfer gate then falls through the gate resistor.
+Each plate driver divides its final pull-up and pull-down into four segments, which a poly-MIM delay line turns on about 1.7 ns apart at tt and which all turn off together, so that both plate edges are ramped. A poly resistor slows the start of the pull-up, so that the falling plate leads by at least 1.2 ns at mid-swing even at the fs corner, where the pull-down NMOS is the weak device. At each clock edge the outgoing side's UP is cleared at once, and its turn-off PMOS ties the transfer gate to VOUT before either plate moves. The incoming side's turn-off PMOS is released only once its own plate is up, and its transfer gate then falls through the gate resistor.
 
 EN enters a clock gate at the CLK pin, a flop clocked on the falling CLK edge whose output passes CLK to the non-overlap generator. The gate opens and closes only while CLK is low, so every plate phase is whole whenever EN changes. With EN low the pump rests with the right plate up and its transfer device holding VOUT, and every block is static CMOS, so the supply current is leakage and the few femtofarads that CLK still toggles.
 
@@ -38,57 +38,57 @@ The macro has five pins, listed below.
 
 The datasheet, doc/datasheet.md, gives every figure at each corner with its source and run, the load curves, the comparison with the conventional doubler, the real-number model's records and the area. This section sums it up.
 
-The table below gives each row of the specification with its worst figure over the corners it names, from `signoff run signoff/kordo.toml` in the CI run of commit 682ebb0 on a clean clone. In that run every leaf cell is simulated from its extracted layout (capacitance only), and only the wires between cells are estimated loads. Signoff calls the bounce figures schematic ones, because the conventional doubler's transfer stage, against which they are taken, is not drawn.
+The table below gives each row of the specification with its worst figure over the corners it names, from `signoff run signoff/kordo.toml` on the circuits of commit 40911d8. In that run every leaf cell is simulated from its extracted layout (capacitance only), and only the wires between cells are estimated loads. Signoff calls the bounce figures schematic ones, because the conventional doubler's transfer stage, against which they are taken, is not drawn.
 
 | Row | Figure | Limit | Corners | Status |
 |-----|-------:|------:|---------|--------|
-| vout_typical | 3.177 V | at least 3.1 V | tt, VDD 1.7 V, 0.5 mA | met |
-| vout | 3.149 V (ss_cold) | at least 3.1 V | all three, VDD 1.7 V, 0.5 mA | met |
-| startup | 2.66 us (ss_cold) | at most 10 us | all three, VDD 1.7 V, 0.5 mA | met |
-| efficiency | 71.7 % | at least 60 % | tt, VDD 2.5 V, 0.5 mA | met |
-| reverse_charge | 0.471 pC (ss_cold) | at most 2 pC | all three, VDD 2.5 V, 0.5 mA | met |
-| idle_current | 0.349 mA | at most 0.5 mA | tt, VDD 2.5 V, no load | met |
-| bounce_ratio | 0.378 | at most 0.6 | tt, VDD 2.5 V, 0.5 mA | met |
-| bounce_ratio_corners (stretch) | 0.643 (ff_hot) | at most 0.6 | all three | missed at ff_hot, listed |
-| bounce_ratio_mismatch (stretch) | 0.424 (sample 4 of 8) | at most 0.6 | tt, eight fixed seeds | met |
-| model_agreement | 1.098 % (ss_cold) | at most 3 % | all three, corner supply, 0.5 mA | met |
+| vout_typical | 3.180 V | at least 3.1 V | tt, VDD 1.7 V, 0.5 mA | met |
+| vout | 3.152 V (ss_cold) | at least 3.1 V | all three, VDD 1.7 V, 0.5 mA | met |
+| startup | 2.65 us (ss_cold) | at most 10 us | all three, VDD 1.7 V, 0.5 mA | met |
+| efficiency | 72.0 % | at least 60 % | tt, VDD 2.5 V, 0.5 mA | met |
+| reverse_charge | 0.477 pC (ss_cold) | at most 2 pC | all three, VDD 2.5 V, 0.5 mA | met |
+| idle_current | 0.345 mA | at most 0.5 mA | tt, VDD 2.5 V, no load | met |
+| bounce_ratio | 0.426 | at most 0.6 | tt, VDD 2.5 V, 0.5 mA | met |
+| bounce_ratio_corners (stretch) | 0.489 (ff_hot) | at most 0.6 | all three | met |
+| bounce_ratio_mismatch (stretch) | 0.442 (sample 1 of 8) | at most 0.6 | tt, eight fixed seeds | met |
+| model_agreement | 0.980 % (ss_cold) | at most 3 % | all three, corner supply, 0.5 mA | met |
 
 The project adds rows of its own, from the design review, listed below.
 
 | Row | Figure | Limit | Corners | Status |
 |-----|-------:|------:|---------|--------|
-| bounce_ratio_cycle | 0.476 | at most 0.6 | tt, VDD 2.5 V, 0.5 mA | met |
+| bounce_ratio_cycle | 0.427 | at most 0.6 | tt, VDD 2.5 V, 0.5 mA | met |
 | device_voltage | 5.11 V (ss_cold, no load) | at most 5.5 V | all three, VDD 2.5 V, no load and 0.5 mA | met |
-| plate_lead | 2.298 ns (ff_hot, 2.5 V) | at least 1.2 ns | all three, VDD 1.7 V and 2.5 V, 0.5 mA | met |
+| plate_lead | 2.329 ns (ff_hot, 2.5 V) | at least 1.2 ns | all three, VDD 1.7 V and 2.5 V, 0.5 mA | met |
 
-The enable and the low-power clock add the rows below, from the same run,.
+The enable and the low-power clock add the rows below, from the same run.
 
 | Row | Figure | Limit | Corners | Status |
 |-----|-------:|------:|---------|--------|
 | standby_current | 0.460 uA (ff_hot) | at most 1 uA | all three, VDD 2.5 V, no load, EN low, CLK at 5 MHz | met |
 | wake_time | 0.57 us | at most 1 us | all three, VDD 1.7 V, 0.5 mA applied as EN rises after 20 us of standby | met |
-| enable_phase | 97.34 ns (ss_cold) | at least 95 ns | all three, VDD 2.5 V, 0.5 mA, EN edges about both CLK edges | met |
-| enable_reverse_charge | 0.471 pC (ss_cold) | at most 2 pC | all three, VDD 2.5 V, 0.5 mA, EN edges about both CLK edges | met |
-| vout_1mhz | 3.200 V (ss_cold) | at least 3.1 V | all three, VDD 1.7 V, 0.1 mA, CLK at 1 MHz | met |
-| idle_current_1mhz | 0.070 mA | at most 0.1 mA | tt, VDD 2.5 V, no load, CLK at 1 MHz | met |
+| enable_phase | 97.29 ns (tt) | at least 95 ns | all three, VDD 2.5 V, 0.5 mA, EN edges about both CLK edges | met |
+| enable_reverse_charge | 0.477 pC (ss_cold) | at most 2 pC | all three, VDD 2.5 V, 0.5 mA, EN edges about both CLK edges | met |
+| vout_1mhz | 3.201 V (ss_cold) | at least 3.1 V | all three, VDD 1.7 V, 0.1 mA, CLK at 1 MHz | met |
+| idle_current_1mhz | 0.069 mA | at most 0.1 mA | tt, VDD 2.5 V, no load, CLK at 1 MHz | met |
 
 The gate and its benches are described in doc/notes/enable.md, with each figure at each corner.
 
-The corners are tt (2.1 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high resistance, low capacitance) and ff_hot (ff, 2.5 V, 85 C, low resistance, high capacitance). A row that names a supply runs at that supply at every corner. The whole-cycle bounce ratio guards the windowed one against a peak after the 10 ns window, and the lead bound comes from the sweep in doc/notes/lead_window.md. With every cell drawn, the bounce of both netlists peaks 9.8 ns to 11.2 ns after the clock edge, at the end of the window, which at ff_hot drops the conventional doubler's windowed figure and so misses the stretch row there (doc/notes/layout.md). The plan's detector on the falling plate held the lead but moved the conventional doubler's bounce after the window, so a fixed slowing of the pull-up start holds the lead at the fs crossings instead (doc/notes/lead_fs.md). The conventional doubler's bounce depends strongly on its plate timing. Swept over the ramp and lead of its plates (doc/notes/fairness.md), its lowest bounce with the peak inside the window is 22.0 mV, against which Kordo's 22.6 mV (schematic) gives 1.03, so the bounce advantage holds only against the shared driver. The corner crossings (doc/notes/crossings.md) meet every row of the specification, with the plate lead at least 1.60 ns, but the bounce ratio reads 0.605 at sf and the booster 71 ohm at fs and -40 C. The start-up sends 1.2 nC to 1.4 nC into the substrate through the transfer PMOS drains (doc/notes/substrate.md), above the 1 nC allowed. Each of these is listed in signoff/pending. The plan's 4 ns to 6 ns plate ramps and the 10 ns end of the rising plate at ss_cold are not reached (doc/notes/plates.md). doc/design_review.rst holds the review findings and what covers each.
+The corners are tt (2.1 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high resistance, low capacitance) and ff_hot (ff, 2.5 V, 85 C, low resistance, high capacitance). A row that names a supply runs at that supply at every corner. The whole-cycle bounce ratio guards the windowed one against a peak after the 10 ns window, and the lead bound comes from the sweep in doc/notes/lead_window.md. The conventional doubler's plates move only when the last segments of the shared driver turn on, so the drawn driver is timed to put that moment, and the bounce peaks of both netlists, inside the window or at its end: 9.0 ns to 10.1 ns after the clock edge at the three corners, where each netlist's swing inside the window lies within 0.3 % of its whole-cycle figure. At ss and 85 C, where the plates move latest, the conventional doubler's peak comes 10.06 ns after the edge, and its swing inside the window is 46.7 mV of its 48.4 mV (doc/notes/bounce_window.md). The plan's detector on the falling plate held the lead but moved the conventional doubler's bounce after the window, so a fixed slowing of the pull-up start holds the lead at the fs crossings instead (doc/notes/lead_fs.md). The conventional doubler's bounce depends strongly on its plate timing. Swept over the ramp and lead of its plates (doc/notes/fairness.md), its lowest bounce with the peak inside the window is 22.0 mV, against which Kordo's 22.6 mV (schematic) gives 1.03, so the bounce advantage holds only against the shared driver. The corner crossings (doc/notes/crossings.md, `make crossings` on commit 40911d8 with every leaf cell extracted) meet every row of the specification, with the plate lead at least 1.99 ns and the bounce ratio at most 0.518, but the booster reads 71 ohm at fs and -40 C. The start-up sends 1.2 nC to 1.4 nC into the substrate through the transfer PMOS drains (doc/notes/substrate.md), above the 1 nC allowed. Each of these is listed in signoff/pending. The plan's 4 ns to 6 ns plate ramps and the 10 ns end of the rising plate at ss_cold are not reached (doc/notes/plates.md). doc/design_review.rst holds the review findings and what covers each.
 
-Every leaf cell is drawn by layout/core.tcl from the kit's device generators, and each is signed off alone on its extracted layout by a configuration of its own (signoff/CELL.toml), with zero DRC errors and an LVS match. The table below gives their areas and rows at each corner, with the schematic figure beside them. The figures of the level shifter, booster and transfer stage come from the CI run of commit 1353e25, those of the plate driver, non-overlap generator and flying capacitor from `signoff sim` of each configuration's bench at each corner on commit 21aa347. The booster is sized for fs at 27 C and 1.7 V, where its NMOS is weakest (doc/notes/switches.md). The plate driver's configuration extracts resistance as well as capacitance, so its row counts the diffusion contacts, which the models leave out, and its pull-down misses the 55 ohm budget by 5 ohm there (doc/notes/layout.md, listed in signoff/pending). Kordo's own benches extract capacitance only.
+Every leaf cell is drawn by layout/core.tcl from the kit's device generators, and each is signed off alone on its extracted layout by a configuration of its own (signoff/CELL.toml), with zero DRC errors and an LVS match. The table below gives their areas and rows at each corner, with the schematic figure beside them. The figures of the level shifter, booster and transfer stage come from the CI run of commit 1353e25, those of the flying capacitor from `signoff sim` of its configuration's bench at each corner on commit 21aa347, and those of the plate driver and non-overlap generator from the same command on commit 40911d8, with the schematic figures from `tclsh scripts/blockbench.tcl BENCH ss_cold` on that commit. The booster is sized for fs at 27 C and 1.7 V, where its NMOS is weakest (doc/notes/switches.md). The plate driver's configuration extracts resistance as well as capacitance, so its row counts the diffusion contacts, which the models leave out, and its pull-down misses the 55 ohm budget by 1.6 ohm there (doc/notes/layout.md, listed in signoff/pending). Kordo's own benches extract capacitance only.
 
 | Block | Area | Row | Limit | tt | ss_cold | ff_hot | Schematic | Status |
 |-------|-----:|-----|------:|---:|--------:|-------:|----------:|--------|
 | level_shifter | 442.9 um2 | delay_fall, into a 100 um PMOS gate at VOUT = 2 VDD | at most 1.5 ns | 0.730 ns | 1.044 ns | 0.641 ns | 0.947 ns at ss_cold | met |
 | booster | 1166.7 um2 | r_on, gate at 2 VDD - 0.3 V | at most 55 ohm | 13.80 ohm | 45.38 ohm | 10.82 ohm | 45.3 ohm at ss_cold, 53.8 ohm at fs | met |
 | transfer | 2846.6 um2 | tau_on | 5 ns to 8 ns at tt | 6.44 ns | 6.61 ns | 6.21 ns | 5.63 ns at tt | met |
-| plate_driver | 6335.0 um2 | ron_pulldown, the whole final NMOS, 50 mV across | at most 55 ohm at ss_cold | 52.73 ohm | 60.02 ohm | 50.34 ohm | 53.35 ohm at ss_cold | open |
-| nonoverlap | 2390.4 um2 | dead_time, the shorter of both edges, phases loaded by the plate drivers' input inverters | at least 2.31 ns at ss_cold | 1.920 ns | 3.178 ns | 1.536 ns | 2.596 ns at ss_cold | met |
+| plate_driver | 6537.9 um2 | ron_pulldown, the whole final NMOS, 50 mV across | at most 55 ohm at ss_cold | 49.69 ohm | 56.61 ohm | 47.43 ohm | 50.48 ohm at ss_cold | open |
+| nonoverlap | 2195.8 um2 | dead_time, the shorter of both edges, phases loaded by the plate drivers' input inverters | at least 2.31 ns at ss_cold | 1.440 ns | 2.414 ns | 1.124 ns | 1.912 ns at ss_cold | met |
 | flying_cap | 189194.8 um2 | capacitance, TOP to BOT at 1 MHz | 285 pF to 315 pF at tt | 305.2 pF | 270.5 pF | 341.8 pF | 300.0 pF at tt | met |
 | flying_cap | | bottom_ratio, bottom plate to VSS over TOP to BOT | at most 1.2 % at tt | 0.798 % | 0.900 % | 0.713 % | none in the schematic | met |
 
-The plate driver's pull-up reads 40.35 ohm, 57.03 ohm and 34.85 ohm in the same runs at tt, ss_cold and ff_hot. The drawn core (the six cells, each counted once) covers 202,377 um2, and the macro's cells, with the level shifter, plate driver and flying capacitor twice, cover 398,349 um2, of which the flying capacitors are 95.0 %. The wires between cells stay estimated until the macro is assembled. The pictures below come from `make plots`, which generated them: the level shifter, booster, transfer stage, non-overlap generator and plate driver, then one flying capacitor.
+The plate driver's pull-up reads 40.36 ohm, 57.04 ohm and 34.86 ohm in the same runs at tt, ss_cold and ff_hot. The drawn core (the six cells, each counted once) covers 202,385 um2, and the macro's cells, with the level shifter, plate driver and flying capacitor twice, cover 398,560 um2, of which the flying capacitors are 94.9 %. The wires between cells stay estimated until the macro is assembled. The pictures below come from `make plots`, which generated them: the level shifter, booster, transfer stage, non-overlap generator and plate driver, then one flying capacitor.
 
 ![Drawn cells: level shifter, booster, transfer stage, non-overlap generator, plate driver](doc/plots/core_layout.png)
 
@@ -119,7 +119,7 @@ Other targets are listed below. The records run outside CI, and their results ar
 | `make loadstep`, `make spectrum` | the model's millisecond load steps and output spectrum, with their plots |
 | `make loadstep-compare` | a load step from 0.5 mA to 1 mA in the transistors beside the model's, at each corner |
 | `make curves` | the load sweep, start-up and die VDD runs behind the datasheet's curves (about an hour on one core) |
-| `make crossings`, `make fairness`, `make substrate` | the corner crossings (about 32 minutes with `CROSSINGS="--jobs 3"`; `CROSSINGS="--only bounce --corners fs"` runs a part), the conventional doubler's bounce sweep and the start-up run with the substrate PNP |
+| `make crossings`, `make fairness`, `make substrate` | the corner crossings (on commit 40911d8 its block benches took 872 s and, with `CROSSINGS="--jobs 3"`, its whole-circuit runs 1529 s; `CROSSINGS="--only bounce --corners fs"` runs a part), the conventional doubler's bounce sweep and the start-up run with the substrate PNP |
 | `make blocks CORNER=ss_cold` | every block bench in bench/blocks at one corner |
 | `tclsh scripts/lead_sweep.tcl CORNER GAP START ...` | the lead sweep |
 

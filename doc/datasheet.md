@@ -4,7 +4,7 @@
 
 Kordo is an on-chip cross-coupled switched-capacitor voltage doubler in SKY130 for a battery-powered microcontroller. It lifts a 1.7 V to 2.5 V supply to about twice that for analog-mux and sampling-switch gates, and gives 3.1 V or more at 0.5 mA from 1.7 V. Two 300 pF MIM flying capacitors are pumped in anti-phase at 5 MHz. Every device is a g5v0d10v5 transistor, a res_high_po resistor or a cap_mim_m3_1 capacitor, since VOUT reaches 5 V.
 
-The doubler switches break-before-make with gate-slope reduction. A res_high_po resistor in series with each transfer-PMOS gate slows its turn-on, and a turn-off PMOS, driven from a level shifter on VOUT, ties that gate to VOUT and so bypasses the resistor. Both transfer devices are held off across every plate edge, and the plate edges themselves are ramped by divided drivers, with the falling plate leading the rising one by at least 1.2 ns at mid-swing. Against a conventional doubler built from the same blocks with the same plate driver, die VDD bounces about half as much, the idle current is less than half, and the efficiency is higher. Against the conventional doubler's best plate timing the bounce advantage is gone (section 6).
+The doubler switches break-before-make with gate-slope reduction. A res_high_po resistor in series with each transfer-PMOS gate slows its turn-on, and a turn-off PMOS, driven from a level shifter on VOUT, ties that gate to VOUT and so bypasses the resistor. Both transfer devices are held off across every plate edge, and the plate edges themselves are ramped by divided drivers, with the falling plate leading the rising one by at least 1.2 ns at mid-swing. Against a conventional doubler built from the same blocks with the same plate driver, die VDD bounces about two fifths as much, the idle current is less than half, and the efficiency is higher. Against the conventional doubler's best plate timing the bounce advantage is gone (section 6).
 
 The block diagram shows the signal flow from the clock to VOUT.
 
@@ -52,46 +52,46 @@ The signed-off corners are tt (tt, 2.1 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high
 
 ## 4 Electrical characteristics
 
-Every figure in this section comes from `signoff run signoff/kordo.toml` in the CI run of commit 682ebb0 on a clean clone with an empty HOME, unless a column says otherwise. In that run every leaf cell (level shifters, booster, transfer stage, plate drivers, non-overlap generator and flying capacitors) is simulated from its extracted layout (capacitance only, each MOS's parallel fingers merged), and only the wires between cells are estimated loads. The source column reads "extracted" for such runs. Sign-off itself calls the bounce rows schematic figures, because the conventional doubler's transfer stage is not drawn. The table gives the specification's rows (Kordo specification, section 6) at each signed-off corner.
+Every figure in this section comes from `signoff run signoff/kordo.toml` on the circuits of commit 40911d8, unless a column says otherwise. In that run every leaf cell (level shifters, booster, transfer stage, plate drivers, non-overlap generator and flying capacitors) is simulated from its extracted layout (capacitance only, each MOS's parallel fingers merged), and only the wires between cells are estimated loads. The source column reads "extracted" for such runs. Sign-off itself calls the bounce rows schematic figures, because the conventional doubler's transfer stage is not drawn. The table gives the specification's rows (Kordo specification, section 6) at each signed-off corner.
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Source |
 |-----------|------------|------:|---:|--------:|-------:|--------|
-| VOUT | VDD 1.7 V, 0.5 mA | at least 3.1 V | 3.177 V | 3.149 V | 3.196 V | extracted |
-| Start-up, 0 V to 90 % of VOUT | VDD 1.7 V, 0.5 mA | at most 10 us | 2.34 us | 2.66 us | 2.15 us | extracted |
-| Reverse charge per edge | VDD 2.5 V, 0.5 mA | at most 2 pC | 0.451 pC | 0.471 pC | 0.423 pC | extracted |
-| No-load input current | VDD 2.5 V | at most 0.5 mA (tt) | 0.349 mA | 0.334 mA | 0.368 mA | extracted |
-| Efficiency | VDD 2.5 V, 0.5 mA | at least 60 % (tt) | 71.7 % | 72.4 % | 71.0 % | extracted |
-| Bounce ratio, windowed | VDD 2.5 V, 0.5 mA | at most 0.6 (tt; stretch elsewhere) | 0.378 | 0.377 | 0.643 (stretch missed) | extracted, conventional transfer stage as schematic |
-| Bounce ratio, eight mismatch samples | VDD 2.5 V, 0.5 mA, tt | at most 0.6 (stretch) | 0.342 to 0.424 | | | as above |
-| Model VOUT against the transistors | corner supply, 0.5 mA | at most 3 % | 0.033 % | 1.098 % | 0.011 % | model against extracted |
+| VOUT | VDD 1.7 V, 0.5 mA | at least 3.1 V | 3.180 V | 3.152 V | 3.200 V | extracted |
+| Start-up, 0 V to 90 % of VOUT | VDD 1.7 V, 0.5 mA | at most 10 us | 2.28 us | 2.65 us | 2.14 us | extracted |
+| Reverse charge per edge | VDD 2.5 V, 0.5 mA | at most 2 pC | 0.458 pC | 0.477 pC | 0.430 pC | extracted |
+| No-load input current | VDD 2.5 V | at most 0.5 mA (tt) | 0.345 mA | 0.332 mA | 0.362 mA | extracted |
+| Efficiency | VDD 2.5 V, 0.5 mA | at least 60 % (tt) | 72.0 % | 72.5 % | 71.3 % | extracted |
+| Bounce ratio, windowed | VDD 2.5 V, 0.5 mA | at most 0.6 (tt; stretch elsewhere) | 0.426 | 0.396 | 0.489 | extracted, conventional transfer stage as schematic |
+| Bounce ratio, eight mismatch samples | VDD 2.5 V, 0.5 mA, tt | at most 0.6 (stretch) | 0.425 to 0.442 | | | as above |
+| Model VOUT against the transistors | corner supply, 0.5 mA | at most 3 % | 0.032 % | 0.980 % | 0.009 % | model against extracted |
 
-At ff_hot both netlists' bounce peaks fall just after the 10 ns window (Kordo at 11.2 ns, the conventional doubler at 10.3 ns), so the conventional doubler's windowed bounce is 20.9 mV against 37.8 mV over the whole cycle, and the windowed ratio misses its stretch bound there while the whole-cycle ratio is 0.516 (doc/notes/layout.md). The project holds three more rows of its own, from the design review, which the table below gives at the same corners.
+The plate driver is timed so that both netlists' largest deviations of die VDD fall inside the 10 ns window or at its end, so the windowed and whole-cycle ratios agree within 0.001 at every corner (doc/notes/bounce_window.md). The project holds three more rows of its own, from the design review, which the table below gives at the same corners.
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Source |
 |-----------|------------|------:|---:|--------:|-------:|--------|
-| Bounce ratio, whole cycle | VDD 2.5 V, 0.5 mA | at most 0.6 (tt) | 0.476 | 0.462 | 0.516 | extracted, conventional transfer stage as schematic |
+| Bounce ratio, whole cycle | VDD 2.5 V, 0.5 mA | at most 0.6 (tt) | 0.427 | 0.396 | 0.490 | extracted, conventional transfer stage as schematic |
 | Largest PMOS gate voltage | VDD 2.5 V, no load | at most 5.5 V | 5.01 V | 5.11 V | 4.99 V | extracted |
-| Plate lead at mid-swing | VDD 2.5 V, 0.5 mA | at least 1.2 ns | 2.376 ns | 2.402 ns | 2.298 ns | extracted |
-| Plate lead at mid-swing | VDD 1.7 V, 0.5 mA | at least 1.2 ns | 4.239 ns | 5.255 ns | 3.571 ns | extracted |
+| Plate lead at mid-swing | VDD 2.5 V, 0.5 mA | at least 1.2 ns | 2.386 ns | 2.384 ns | 2.329 ns | extracted |
+| Plate lead at mid-swing | VDD 1.7 V, 0.5 mA | at least 1.2 ns | 4.683 ns | 5.926 ns | 3.896 ns | extracted |
 
 The steady bench also gives the figures below, which no row binds. They are printed so that a change in the switching can be seen.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Source |
 |-----------|------------|---:|--------:|-------:|--------|
-| Input current | VDD 2.5 V, 0.5 mA | 1.335 mA | 1.319 mA | 1.355 mA | extracted |
-| Input current | VDD 1.7 V, 0.5 mA | 1.228 mA | 1.222 mA | 1.237 mA | extracted |
-| Efficiency | VDD 1.7 V, 0.5 mA | 76.1 % | 75.8 % | 76.0 % | extracted |
-| Turn-off path charge per edge | VDD 2.5 V, 0.5 mA | 5.87 pC | 5.38 pC | 6.43 pC | extracted |
-| Booster back-conduction per edge | VDD 2.5 V, 0.5 mA | 1.38 pC | 1.11 pC | 1.78 pC | extracted |
-| Booster back-conduction per edge | VDD 2.5 V, no load | 2.72 pC | 2.15 pC | 3.46 pC | extracted |
-| Plate ramp, rising and falling (10 % to 90 %) | VDD 2.5 V, 0.5 mA | 3.22, 3.82 ns | 3.19, 3.59 ns | 3.21, 4.02 ns | extracted |
-| First plate motion after the clock edge | VDD 2.5 V, 0.5 mA | 3.73 ns | 3.68 ns | 3.73 ns | extracted |
-| Rising plate at 90 %, after the clock edge | VDD 1.7 V, 0.5 mA | 17.7 ns | 20.2 ns | 15.8 ns | extracted |
-| Die VDD bounce, Kordo and conventional | VDD 2.5 V, 0.5 mA | 16.6, 44.0 mV | 23.0, 61.0 mV | 13.5, 20.9 mV | extracted, conventional transfer stage as schematic |
-| Die VDD bounce over the whole cycle, Kordo and conventional | VDD 2.5 V, 0.5 mA | 23.8, 50.1 mV | 28.2, 61.0 mV | 19.5, 37.8 mV | as above |
-| Time of the largest deviation after the clock edge, Kordo and conventional | VDD 2.5 V, 0.5 mA | 10.82, 10.11 ns | 10.58, 9.77 ns | 11.20, 10.32 ns | as above |
+| Input current | VDD 2.5 V, 0.5 mA | 1.332 mA | 1.317 mA | 1.350 mA | extracted |
+| Input current | VDD 1.7 V, 0.5 mA | 1.226 mA | 1.221 mA | 1.233 mA | extracted |
+| Efficiency | VDD 1.7 V, 0.5 mA | 76.3 % | 75.9 % | 76.3 % | extracted |
+| Turn-off path charge per edge | VDD 2.5 V, 0.5 mA | 5.58 pC | 5.14 pC | 6.11 pC | extracted |
+| Booster back-conduction per edge | VDD 2.5 V, 0.5 mA | 0.95 pC | 0.78 pC | 1.23 pC | extracted |
+| Booster back-conduction per edge | VDD 2.5 V, no load | 2.32 pC | 1.85 pC | 2.92 pC | extracted |
+| Plate ramp, rising and falling (10 % to 90 %) | VDD 2.5 V, 0.5 mA | 3.00, 3.27 ns | 2.97, 3.01 ns | 3.00, 3.53 ns | extracted |
+| First plate motion after the clock edge | VDD 2.5 V, 0.5 mA | 3.20 ns | 3.16 ns | 3.20 ns | extracted |
+| Rising plate at 90 %, after the clock edge | VDD 1.7 V, 0.5 mA | 16.1 ns | 18.4 ns | 14.4 ns | extracted |
+| Die VDD bounce, Kordo and conventional | VDD 2.5 V, 0.5 mA | 20.9, 48.9 mV | 24.4, 61.6 mV | 18.1, 37.0 mV | extracted, conventional transfer stage as schematic |
+| Die VDD bounce over the whole cycle, Kordo and conventional | VDD 2.5 V, 0.5 mA | 20.9, 48.9 mV | 24.4, 61.6 mV | 18.1, 37.0 mV | as above |
+| Time of the largest deviation after the clock edge, Kordo and conventional | VDD 2.5 V, 0.5 mA | 10.02, 9.27 ns | 9.78, 9.00 ns | 10.11, 9.43 ns | as above |
 
-The normalised load at the specification point is I_norm = I_load / (C_f f) = 0.5 mA / (300 pF x 5 MHz) = 0.33. The output resistance that the model takes from the transistors at the corner supply is 320 ohm at tt, 470 ohm at ss_cold and 279 ohm at ff_hot (same run), against the specification's estimate of about 330 ohm for the flying capacitors' slow-switching resistance alone (Kordo specification, section 3). V_oc lies 40 mV to 50 mV below 2 VDD, so the pair is a straight-line fit from no load to 1 mA, not a split of the losses.
+The normalised load at the specification point is I_norm = I_load / (C_f f) = 0.5 mA / (300 pF x 5 MHz) = 0.33. The output resistance that the model takes from the transistors at the corner supply is 319 ohm at tt, 459 ohm at ss_cold and 277 ohm at ff_hot (same run), against the specification's estimate of about 330 ohm for the flying capacitors' slow-switching resistance alone (Kordo specification, section 3). V_oc lies 48 mV to 52 mV below 2 VDD, so the pair is a straight-line fit from no load to 1 mA, not a split of the losses.
 
 ### 4.1 Enable, standby and the 1 MHz clock
 
@@ -99,23 +99,23 @@ EN is taken by a clock gate at the CLK pin on the falling CLK edge, so the pump 
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Source |
 |-----------|------------|------:|---:|--------:|-------:|--------|
-| Standby supply current | VDD 2.5 V, no load, EN low, CLK at 5 MHz | at most 1 uA | 0.434 uA | 0.432 uA | 0.460 uA | extracted |
+| Standby supply current | VDD 2.5 V, no load, EN low, CLK at 5 MHz | at most 1 uA | 0.437 uA | 0.431 uA | 0.460 uA | extracted |
 | Wake time, VOUT within 10 mV of its settled value | VDD 1.7 V, 0.5 mA applied as EN rises after 20 us of standby | at most 1 us | 0.57 us | 0.57 us | 0.57 us | extracted |
-| Shortest plate phase over EN edges | VDD 2.5 V, 0.5 mA, EN edges 0.5 ns before and after each CLK edge, at the gate's aperture and mid-phase | at least 95 ns | 97.36 ns | 97.34 ns | 97.44 ns | extracted |
-| Reverse charge per edge over EN edges | as above | at most 2 pC | 0.451 pC | 0.471 pC | 0.422 pC | extracted |
+| Shortest plate phase over EN edges | VDD 2.5 V, 0.5 mA, EN edges 0.5 ns before and after each CLK edge, at the gate's aperture and mid-phase | at least 95 ns | 97.29 ns | 97.29 ns | 97.35 ns | extracted |
+| Reverse charge per edge over EN edges | as above | at most 2 pC | 0.458 pC | 0.477 pC | 0.430 pC | extracted |
 
-Of the standby current, 0.42 uA to 0.44 uA flows in the non-overlap generator, whose drawn clock gate toggles its own wiring with CLK, against 0.08 uA to 0.11 uA on the schematic. The 1 MHz idle current runs at tt alone, where its row binds.
+Of the standby current, 0.42 uA to 0.43 uA flows in the non-overlap generator, whose drawn clock gate toggles its own wiring with CLK, against 0.08 uA to 0.11 uA on the schematic. The 1 MHz idle current runs at tt alone, where its row binds.
 
 A microcontroller may slow CLK to 1 MHz while the load stays at or below 0.1 mA. The table gives that mode from the same run.
 
 | Parameter | Conditions | Limit | tt | ss_cold | ff_hot | Source |
 |-----------|------------|------:|---:|--------:|-------:|--------|
-| VOUT | VDD 1.7 V, 0.1 mA, CLK at 1 MHz | at least 3.1 V | 3.222 V | 3.200 V | 3.240 V | extracted |
-| No-load input current | VDD 2.5 V, CLK at 1 MHz | at most 0.1 mA (tt) | 0.070 mA | | | extracted |
+| VOUT | VDD 1.7 V, 0.1 mA, CLK at 1 MHz | at least 3.1 V | 3.224 V | 3.201 V | 3.241 V | extracted |
+| No-load input current | VDD 2.5 V, CLK at 1 MHz | at most 0.1 mA (tt) | 0.069 mA | | | extracted |
 
 ## 5 Load and maximum load
 
-VOUT and efficiency against load come from the steady bench at each corner, one run a point, from `make curves` on commit 8dfc099, with the three drawn blocks extracted. Those circuits precede the widened booster and the pull-up start resistor, which moved VOUT at 0.5 mA by 2 mV or less (section 4), and the sweep was not rerun. The table gives the figures behind the curves of section 8. A run that did not settle (mean VOUT drifting 2 mV or more between its last two microseconds) gives no figure, and the table says so.
+VOUT and efficiency against load come from the steady bench at each corner, one run a point, from `make curves` on commit 8dfc099, with the three drawn blocks extracted. Those circuits precede the widened booster, the pull-up start resistor, the drawn cells and the retimed plate driver. VOUT at 1.7 V and 0.5 mA reads 3.152 V at ss_cold in section 4 against 3.160 V in the sweep, and the sweep was not rerun. The table gives the figures behind the curves of section 8. A run that did not settle (mean VOUT drifting 2 mV or more between its last two microseconds) gives no figure, and the table says so.
 
 | Corner | VDD | 0 mA | 0.25 mA | 0.5 mA | 1 mA | 1.5 mA | 2 mA |
 |--------|----:|-----:|--------:|-------:|-----:|-------:|-----:|
@@ -132,17 +132,17 @@ At 1.7 V the doubler stops regulating between 1.0 mA and 1.5 mA. As VOUT falls, 
 
 ## 6 Comparison with the conventional doubler
 
-The conventional doubler is the same netlist with a plain transfer stage, with no gate resistor and no turn-off PMOS, and it shares every other block, the plate driver included. The table gives both at tt and VDD 2.5 V. The bounce figures come from the bounce bench of the CI run of commit 1353e25, and the conventional doubler's supply figures from `signoff sim bench/records/comparison.toml conventional --corner tt --at vdd=2.5 --at iload=0,5e-4` on the same commit, with the level shifter and booster extracted and the plain transfer stage as a schematic.
+The conventional doubler is the same netlist with a plain transfer stage, with no gate resistor and no turn-off PMOS, and it shares every other block, the plate driver included. The table gives both at tt and VDD 2.5 V, with every cell extracted and the plain transfer stage as a schematic. The bounce figures come from the bounce bench of `signoff run signoff/kordo.toml` on the circuits of commit 40911d8 and Kordo's supply figures from its steady bench in the same run, and the conventional doubler's supply figures from `signoff sim bench/records/comparison.toml conventional --corner tt --at vdd=2.5 --at iload=0,5e-4` on the same commit.
 
 | Parameter | Conditions | Kordo | Conventional | Ratio |
 |-----------|------------|------:|-------------:|------:|
-| Die VDD bounce, windowed | 0.5 mA | 24.1 mV | 47.9 mV | 0.502 |
-| Die VDD bounce, whole cycle | 0.5 mA | 24.1 mV | 47.9 mV | 0.502 |
-| No-load input current | no load | 0.311 mA | 0.841 mA | 0.37 |
-| Efficiency | 0.5 mA | 73.9 % | 54.8 % | |
-| VOUT | 0.5 mA | 4.796 V | 4.658 V | |
+| Die VDD bounce, windowed | 0.5 mA | 20.9 mV | 48.9 mV | 0.426 |
+| Die VDD bounce, whole cycle | 0.5 mA | 20.9 mV | 48.9 mV | 0.427 |
+| No-load input current | no load | 0.345 mA | 0.891 mA | 0.39 |
+| Efficiency | 0.5 mA | 72.0 % | 52.6 % | |
+| VOUT | 0.5 mA | 4.793 V | 4.646 V | |
 
-The shared plate driver could suit Kordo and not the conventional doubler. The conventional doubler's bounce was therefore swept over its plates' ramp and lead, in copies of the plate driver, at tt, 2.5 V and 0.5 mA with every block as a schematic (doc/notes/fairness.md, `make fairness` on commit 1353e25). Its bounce moves by a factor of ten over that sweep, and the product setting lies near its worst. The table gives Kordo's bounce at the product setting (22.6 mV on schematics) against the conventional doubler's lowest values.
+The shared plate driver could suit Kordo and not the conventional doubler. The conventional doubler's bounce was therefore swept over its plates' ramp and lead, in copies of the plate driver, at tt, 2.5 V and 0.5 mA with every block as a schematic (doc/notes/fairness.md, `make fairness` on commit 1353e25). Its bounce moves by a factor of ten over that sweep, and the product setting of that commit lies near its worst. The sweep ran before the cells were drawn and the plate driver retimed, and it has not been rerun. The table gives Kordo's bounce at the product setting (22.6 mV on schematics) against the conventional doubler's lowest values.
 
 | Conventional reference | Conventional bounce | Ratio |
 |------------------------|--------------------:|------:|
@@ -195,7 +195,7 @@ The curves below come from the runs named in sections 5 to 7. Each picture names
 
 ## 9 Reliability
 
-Every gate-source and gate-drain voltage stays at or below 5.19 V at 2.5 V at the three corners (section 4), and at or below 5.07 V at the crossings (doc/notes/crossings.md), against the 5.5 V rating of the g5v0d10v5 devices. The pump nodes reach 5.01 V at most.
+Every gate-source and gate-drain voltage stays at or below 5.11 V at 2.5 V at the three corners (section 4), and at or below 4.97 V at the crossings (doc/notes/crossings.md), against the 5.5 V rating of the g5v0d10v5 devices. The pump nodes reach 5.09 V at most (the steady bench of section 4, no load at ff_hot).
 
 Each p+ drain in the VOUT well is the emitter of a vertical PNP into the substrate. With the kit's pnp_05v5 placed at each of them (doc/notes/substrate.md, `make substrate` on commits ca7c8e4 and 98fd90c, every block as a schematic), the table gives the substrate charge of a start-up at 1.7 V and 0.5 mA and of steady operation at 2 mA.
 
@@ -212,17 +212,17 @@ The figures count the PNP collector current alone. The PMOS models keep their ow
 
 ## 10 Area and layout
 
-Every leaf cell is drawn by layout/core.tcl from the kit's device generators, with common-centroid gate resistors in the transfer stage and equal delay-line units in the plate driver and the non-overlap generator, and each passes DRC and LVS alone (doc/notes/layout.md). The table gives the drawn areas, from `signoff run` of each cell's configuration on commit 21aa347.
+Every leaf cell is drawn by layout/core.tcl from the kit's device generators, with common-centroid gate resistors in the transfer stage and equal delay-line units in the plate driver and the non-overlap generator, and each passes DRC and LVS alone (doc/notes/layout.md). The table gives the drawn areas, from `signoff run` of each cell's configuration on commit 21aa347, and on commit 40911d8 for the plate driver and the non-overlap generator.
 
 | Part | Outline | Area | Count in the macro |
 |------|---------|-----:|-------------------:|
 | level shifter | 12.33 um x 35.92 um | 442.9 um2 | 2 |
 | booster | 28.10 um x 41.52 um | 1166.7 um2 | 1 |
 | transfer stage | 38.22 um x 74.48 um | 2846.6 um2 | 1 |
-| plate driver | 123.37 um x 51.35 um | 6335.0 um2 | 2 |
-| non-overlap generator | 73.71 um x 32.43 um | 2390.4 um2 | 1 |
+| plate driver | 127.32 um x 51.35 um | 6537.9 um2 | 2 |
+| non-overlap generator | 67.71 um x 32.43 um | 2195.8 um2 | 1 |
 | flying capacitor, 11 x 15 MIM units of 30 um x 30 um | 386.53 um x 489.47 um | 189,194.8 um2 | 2 |
-| cells of the macro, each counted as often as it is placed | | 398,349 um2 | |
+| cells of the macro, each counted as often as it is placed | | 398,560 um2 | |
 
 The flying capacitors take 95.0 % of the cells' area. The wires between cells and the supply ring are not drawn yet, so the macro's outline is not known. The 500 pF output capacitor and the 100 pF of die decoupling are outside it. The pictures show the five logic and switch cells, then one flying capacitor.
 
@@ -239,15 +239,13 @@ signoff/pending lists every row not yet met and every part not yet built, each w
 | substrate_wells | 1.20 nC (tt) and 1.39 nC (ss_cold) of substrate charge per start-up, release 1 count | at most 1 nC, with the transfer wells switched in the drawn stage |
 | overload_rated_load | the 10 ohm short and its recovery not run; rated load 0.75 mA from release 1 | every device within 5.5 V, VOUT back at 3.1 V within 10 us |
 | bounce_best_timing | 1.03 against the conventional doubler's lowest in-window and whole-cycle bounce | at most 0.6 |
-| plate_driver:spec:ron_pulldown | 60.0 ohm at ss_cold with the diffusion contacts extracted (53.4 ohm with capacitance only) | at most 55 ohm |
-| bounce_ratio_corners_ff_hot | 0.643 at ff_hot, both bounce peaks just after the window | at most 0.6 (stretch) |
+| plate_driver:spec:ron_pulldown | 56.6 ohm at ss_cold with the diffusion contacts extracted | at most 55 ohm |
 | conventional_transfer_drawn | the conventional doubler's transfer stage is a schematic in the bounce rows | drawn like Kordo's |
-| crossing_bounce_ratio | 0.605 at sf, 2.5 V | at most 0.6 |
 | crossing_booster_ron | 71.1 ohm at fs, -40 C, 1.7 V | at most 55 ohm |
 | crossing_modes | standby, EN-edge and 1 MHz benches not run at the crossings | run at the crossings and met |
-| crossing_back_conduction | 2.93 pC at ff_hot, 2.5 V, no load | at most 2 pC |
-| plate_ramp | 3.1 ns to 4.0 ns | 4 ns to 6 ns (plan) |
-| plate_rise_end | 20.2 ns at ss_cold, 1.7 V | within 10 ns (plan) |
+| crossing_back_conduction | 2.92 pC at ff_hot, 2.5 V, no load | at most 2 pC |
+| plate_ramp | 2.97 ns to 3.53 ns | 4 ns to 6 ns (plan) |
+| plate_rise_end | 18.4 ns at ss_cold, 1.7 V | within 10 ns (plan) |
 | model_records | load step at ss_cold 12 % short of the transistors' and settling 1.0 us early; harmonics above 20 MHz up to 32 dB low | compared and matched |
 
-The corners were crossed outside CI at ss 85 C, ff -40 C, ff 85 C at 1.7 V, sf, fs (27 C and -40 C) and with the passive corners swapped, with the bounce bench at each and eight mismatch samples at fs and -40 C (doc/notes/crossings.md, `make crossings` on commit 1353e25). Every row of the specification holds there, with VOUT of 3.149 V at ss and 85 C as the lowest and a plate lead of at least 1.60 ns. Three planted faults are caught by `signoff run` (CI run of commit 1353e25): a flying capacitor at half its size (the vout row, 3.081 V at ss_cold; in release 1 the same patch raised the model's R_out at tt from 322 ohm to 430 ohm and its ripple at 1 mA from 90 mV to 140 mV, from `signoff sim signoff/kordo.toml model --corner tt` on a patched copy of commit 7dd0f49), the left turn-off PMOS wired across its gate resistor in the layout and schematic alike (the reverse_charge row, 31.0 pC to 37.1 pC per edge), and a gate-resistor segment shorted by metal in the layout (LVS of the transfer stage). With every cell drawn (CI run of commit 682ebb0) the first reads 3.073 V at ss_cold and the second 35.1 pC to 40.8 pC per edge, and each new cell's configuration plants a layout fault that LVS catches: a shorted delay-line resistor in the plate driver, a shorted dead-time resistor in the non-overlap generator and a flying capacitor drawn one row of units short. The macro holds no synthesised logic, so no logic bench or logic fault applies.
+The corners were crossed outside CI at ss 85 C, ff -40 C, ff 85 C at 1.7 V, sf, fs (27 C and -40 C) and with the passive corners swapped, with the bounce bench at each and eight mismatch samples at fs and -40 C (doc/notes/crossings.md, `make crossings` on commit 40911d8, every leaf cell extracted). Every row of the specification holds there, with VOUT of 3.144 V at ss and 85 C as the lowest, a plate lead of at least 1.99 ns and a bounce ratio of at most 0.518. Three planted faults are caught by `signoff run` (CI run of commit 1353e25): a flying capacitor at half its size (the vout row, 3.081 V at ss_cold; in release 1 the same patch raised the model's R_out at tt from 322 ohm to 430 ohm and its ripple at 1 mA from 90 mV to 140 mV, from `signoff sim signoff/kordo.toml model --corner tt` on a patched copy of commit 7dd0f49), the left turn-off PMOS wired across its gate resistor in the layout and schematic alike (the reverse_charge row, 31.0 pC to 37.1 pC per edge), and a gate-resistor segment shorted by metal in the layout (LVS of the transfer stage). With every cell drawn (`signoff run` on the circuits of commit 40911d8) the first reads 3.076 V at ss_cold and the second 32.9 pC to 38.9 pC per edge, and each new cell's configuration plants a layout fault that LVS catches: a shorted delay-line resistor in the plate driver, a shorted dead-time resistor in the non-overlap generator and a flying capacitor drawn one row of units short. The macro holds no synthesised logic, so no logic bench or logic fault applies.

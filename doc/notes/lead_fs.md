@@ -2,7 +2,7 @@
 
 ## 1 Finding
 
-At the kit's fs corner the pull-down NMOS is the weak device, so the falling plate moves late while the pull-up PMOS lifts the rising plate early. In release 1 the plate lead at mid-swing fell to 1.13 ns at fs and -40 C and 1.17 ns at fs and 27 C, both at 2.5 V, against the plate_lead row's 1.2 ns (doc/notes/crossings.md). The plan closed this with a detector on the falling plate that holds the rising plate's pull-up until the falling plate has passed mid-swing. That detector was built and met the lead everywhere, but it broke the specification's bounce row, so the product instead slows the start of the pull-up by a fixed 0.4 ns at tt. The lead now reads 1.64 ns at fs and -40 C and 1.68 ns at fs, and every row of the specification stays met.
+At the kit's fs corner the pull-down NMOS is the weak device, so the falling plate moves late while the pull-up PMOS lifts the rising plate early. In release 1 the plate lead at mid-swing fell to 1.13 ns at fs and -40 C and 1.17 ns at fs and 27 C, both at 2.5 V, against the plate_lead row's 1.2 ns (doc/notes/crossings.md). The plan closed this with a detector on the falling plate that holds the rising plate's pull-up until the falling plate has passed mid-swing. That detector was built and met the lead everywhere, but it broke the specification's bounce row, so the product instead slows the start of the pull-up by a fixed delay, with a resistor now 1 um long. The lead reads 2.04 ns at fs and -40 C and 2.15 ns at fs at 2.5 V (`make crossings` on commit 40911d8, every cell extracted), and every row of the specification stays met.
 
 ## 2 Cause of the detector's failure
 
@@ -34,7 +34,7 @@ Further trials on the third form changed the gate drivers of the last segments a
 
 ## 4 Fix
 
-A res_high_po resistor (0.35 um by 3 um, about 2.8 kohm) in series with the PMOS that lifts puf slows the pull-up's start and the launch of its delay line, and leaves its turn-off as fast as before. The falling plate then leads by about 0.4 ns more at every corner. The pull-up still starts only after the falling pump node has released its booster device, as in release 1, so the lead keeps following the falling pump node, with a fixed margin on top. A trial copy with 6 um read 2.06 ns at fs_cold and a bounce ratio of 0.490 at tt, but put Kordo's peak at 9.49 ns, close to the end of the window, so 3 um was kept.
+A res_high_po resistor (0.35 um by 3 um, about 2.8 kohm) in series with the PMOS that lifts puf slows the pull-up's start and the launch of its delay line, and leaves its turn-off as fast as before. The falling plate then leads by about 0.4 ns more at every corner. The pull-up still starts only after the falling pump node has released its booster device, as in release 1, so the lead keeps following the falling pump node, with a fixed margin on top. A trial copy with 6 um read 2.06 ns at fs_cold and a bounce ratio of 0.490 at tt, but put Kordo's peak at 9.49 ns, close to the end of the window, so 3 um was kept. The resistor was later shortened to 1 um, when a wider first pull-down segment and its wider inverter started the falling plate earlier (doc/notes/bounce_window.md).
 
 The table gives the figures with the resistor, from `signoff run signoff/kordo.toml` on commit 1353e25 (level shifter, booster and transfer stage extracted) and from `make crossings` on the same commit for the fs crossings. Release 1 figures are from the README of that release.
 

@@ -2,11 +2,13 @@
 
 ## 1 Design
 
-The non-overlap generator is a cross-coupled NAND pair on VDD. PH1 is the AND of the clock and a delayed complement of PH2, and PH2 the AND of the inverted clock and a delayed complement of PH1. Each phase output drives a res_high_po resistor (0.35 um by 2.5 um) into a 10 um by 10 um MIM capacitor directly, and one inverter returns the delayed complement to the other NAND, so only three gates lie in the dead-time loop. The dead time t_d must be at least the time from the falling phase to the outgoing transfer gate within 0.1 V of VOUT (UPB rise, level shifter, turn-off PMOS) at ss_cold, plus 0.5 ns.
+The non-overlap generator is a cross-coupled NAND pair on VDD. PH1 is the AND of the clock and a delayed complement of PH2, and PH2 the AND of the inverted clock and a delayed complement of PH1. Each phase output drives a res_high_po resistor (0.35 um by 2.5 um) into a 7 um by 7 um MIM capacitor directly, and one inverter returns the delayed complement to the other NAND, so only three gates lie in the dead-time loop. The dead time t_d must be at least the time from the falling phase to the outgoing transfer gate within 0.1 V of VOUT (UPB rise, level shifter, turn-off PMOS) at ss_cold, plus 0.5 ns.
 
-Each final device of the plate driver is divided into four segments. A delay line of three stages, each a res_high_po resistor (0.35 um by 8 um, about 8.5 kohm) into a 7 um by 7 um MIM capacitor followed by one inverter, reaches the segments one after another, about 1.6 ns apart at tt. Each pull-up segment is driven by a NAND of the buffered PU and its tap, and each pull-down segment by a NOR of the inverted PD and its inverted tap, so all segments of one side turn off together as soon as PU or PD falls. The driver has no gate resistor, because the conventional netlist shares it.
+Each final device of the plate driver is divided into four segments. A delay line of three stages, each a res_high_po resistor (0.35 um by 8 um, about 8.5 kohm) into a MIM capacitor followed by one inverter, reaches the segments one after another, about 1.7 ns apart on the pull-up line (6.5 um units) and 1.8 ns apart on the pull-down line (7 um units) as drawn, at tt and 2.5 V. Each pull-up segment is driven by a NAND of the buffered PU and its tap, and each pull-down segment by a NOR of the inverted PD and its inverted tap, so all segments of one side turn off together as soon as PU or PD falls. The driver has no gate resistor, because the conventional netlist shares it.
 
-The first segments are small, so that the plate is moved by a few milliamperes of saturation current and the supply current rises in steps. The rising plate cannot move while the booster device on its own side is on, so it starts only once the falling pump node has dropped by about one threshold. This sets the lead, which therefore follows the falling pump node rather than a fixed delay. A res_high_po resistor in series with the PMOS that lifts the buffered PU slows the pull-up's start by about 0.4 ns more at tt, which keeps the lead above 1.2 ns at fs, where the pull-down NMOS is the weak device (doc/notes/lead_fs.md).
+The first segments are small, so that the plate is moved by a few milliamperes of saturation current and the supply current rises in steps. The rising plate cannot move while the booster device on its own side is on, so it starts only once the falling pump node has dropped by about one threshold. This sets the lead, which therefore follows the falling pump node rather than a fixed delay. A res_high_po resistor in series with the PMOS that lifts the buffered PU slows the pull-up's start, which keeps the lead above 1.2 ns at fs, where the pull-down NMOS is the weak device (doc/notes/lead_fs.md).
+
+The conventional doubler's plates barely move until the last segments turn on, because its outgoing transfer device still holds the falling pump node near VOUT. Its edge follows the last pull-up segment by about 1 ns, and that segment must turn on by about 9 ns after the clock edge at ss and 85 C for its bounce to fall inside the 10 ns window. The pull-up line is therefore the faster of the two, and a wide first pull-down segment, driven by a wide inverter, starts the falling plate early, so that Kordo's rising plate is released about 2.6 ns before its last segment turns on and keeps a ramp of about 3 ns (doc/notes/bounce_window.md).
 
 UP is a latch, set once PU is high and the plate has passed a sense threshold skewed high, and cleared when PU falls. UPB is a NAND of PU and UP. It rises one gate after PU falls, so the break starts at once, and it falls only after UP has risen, so the level shifter never has one internal node floating while its input falls.
 
@@ -17,14 +19,16 @@ The table lists the segment widths (L = 0.5 um) and the reason for each.
 | Device | Segments (um) | Reason |
 |--------|---------------|--------|
 | pull-up PMOS | 8, 16, 40, 246 | small first steps set the ramp current, the last one completes 53 ohm at ss_cold |
-| pull-down NMOS | 12, 8, 12, 38 | a strong first step moves the falling pump node early, 53 ohm in all at ss_cold |
-| delay stage | 8.5 kohm, 0.1 pF | about 1.6 ns a step at tt, 2.5 ns at ss_cold |
-| pull-up start resistor | 2.8 kohm into the segment gates and the line | lead 1.64 ns at fs and -40 C, 2.5 V, against 1.13 ns without it |
-| dead-time RC | 2.7 kohm, 0.2 pF | t_d 2.73 ns at ss_cold against 1.81 ns + 0.5 ns needed |
+| pull-down NMOS | 16, 8, 12, 38 | a strong first step moves the falling pump node early and releases the rising plate, 56.6 ohm in all at ss_cold drawn |
+| pull-down gate inverter (pdb) | 8 and 16 | drives 74 um of segment gates and the line, so the falling plate starts early |
+| pull-up turn-off, Xpfn and Xgp4pa | 8 and 24 | every pull-up segment off about 0.5 ns before the first pull-down segment turns on at 2.5 V |
+| delay stage | 8.5 kohm, 85 fF (pull-up) and 98 fF (pull-down) | about 1.7 ns and 1.8 ns a step drawn at tt and 2.5 V |
+| pull-up start resistor | 0.9 kohm into the segment gates and the line | lead 2.33 ns or more at 2.5 V at the three corners |
+| dead-time RC | 2.7 kohm, 98 fF | t_d 2.41 ns at ss_cold drawn against 1.81 ns + 0.5 ns needed |
 
 ## 3 Figures
 
-The figures of this section come from the driver before the pull-up start resistor. The lead note (doc/notes/lead_fs.md) and the README give the present ones.
+The figures of this section and the next come from the driver before the pull-up start resistor and before the cells were drawn. The README and doc/notes/bounce_window.md give the present ones.
 
 The table gives schematic figures from `signoff sim signoff/kordo.toml steady --corner C --at vdd=V` at 0.5 mA (idle current at no load), `signoff sim signoff/kordo.toml bounce --corner C --samples 0`, `signoff sim signoff/kordo.toml startup --corner ss_cold` and `tclsh scripts/blockbench.tcl plate_ron C`. t_d and the break time come from the block bench plates and a copy of the steady bench that measures them.
 
@@ -48,7 +52,7 @@ The table gives schematic figures from `signoff sim signoff/kordo.toml steady --
 
 ## 4 Limits not met
 
-The plate ramps are 2.2 ns to 3.1 ns at 2.5 V against 4 ns to 6 ns. The rising plate is held by its booster device until the falling pump node has dropped by about 40 % of its swing, so a 4 ns rise that ends within 7.5 ns of the clock edge would need the falling plate to release it by 3.5 ns. First motion is 2.9 ns against about 2 ns (3 ns at most). At ss_cold and 1.7 V the rising plate ends 14.7 ns after the clock edge against 10 ns, because every gate of the delay line and the small segments have little overdrive there and each delay step stretches to 2.5 ns. The margin of t_d over the break time is 0.92 ns at ss_cold, but only about 0.45 ns at tt and ff_hot, where no budget is set.
+On that driver the plate ramps were 2.2 ns to 3.1 ns at 2.5 V against 4 ns to 6 ns. The rising plate is held by its booster device until the falling pump node has dropped by about 40 % of its swing, so a 4 ns rise that ends within 7.5 ns of the clock edge would need the falling plate to release it by 3.5 ns. First motion is 2.9 ns against about 2 ns (3 ns at most). At ss_cold and 1.7 V the rising plate ends 14.7 ns after the clock edge against 10 ns, because every gate of the delay line and the small segments have little overdrive there and each delay step stretches to 2.5 ns. The margin of t_d over the break time is 0.92 ns at ss_cold, but only about 0.45 ns at tt and ff_hot, where no budget is set.
 
 ## 5 Design notes
 
