@@ -478,8 +478,48 @@ start-up runs 164 s to 186 s.
      - 4
      - 52 s to 58 s
      -
+   * - startup, commit 4539115, plate driver retimed
+     - 13 us, 0.2 ns
+     - 3
+     - 115 s to 128 s
+     -
+   * - steady, commit 4539115
+     - 3 us, 0.1 ns
+     - 9
+     - 43 s to 54 s
+     -
+   * - bounce (two netlists), commit 4539115
+     - 3 us, 0.1 ns
+     - 11
+     - 103 s to 134 s
+     -
+   * - model (four runs in turn), commit 4539115
+     - 3 x 4 us, 0.1 ns, and the standby run
+     - 3
+     - 207 s to 217 s
+     -
+   * - standby, commit 4539115
+     - 23.1 us, 2 ns in standby and 0.2 ns breakpoints after the wake
+     - 6
+     - 121 s to 136 s
+     -
+   * - enable, commit 4539115
+     - about 39 ns a gate run, then 5.9 us of kordo at 0.1 ns
+     - 3
+     - 135 s to 141 s
+     -
+   * - slow_clock, commit 4539115
+     - 15 us, 0.5 ns
+     - 4
+     - 50 s to 57 s
+     -
+   * - bounce at ss_hot, crossing record, outside CI, commit 4539115
+     - 3 us, 0.1 ns
+     - 1
+     - 114 s of CPU (`time`, one core)
+     -
 
-With every cell drawn, Magic's extraction gives a device for each finger, which more than doubled a steady run's CPU time (112 s at tt against 45 s to 57 s). Kordo therefore simulates each drawn cell with the parallel fingers of every MOS merged into one device of m fingers (scripts/merge_fingers.tcl, make merged), which gives 71 s for the same run with VOUT and efficiency unchanged to 0.1 mV and 0.001 %, and the rows of commit 682ebb0 above, measured in the CI run of that commit on six cores while a two-core CI run used the other two. Merging changes the order of the random draws of the mismatch samples, whose worst bounce ratio moved from 0.444 to 0.424.
+With every cell drawn, Magic's extraction gives a device for each finger, which more than doubled a steady run's CPU time (112 s at tt against 45 s to 57 s). Kordo therefore simulates each drawn cell with the parallel fingers of every MOS merged into one device of m fingers (scripts/merge_fingers.tcl, make merged), which gives 71 s for the same run with VOUT and efficiency unchanged to 0.1 mV and 0.001 %, and the rows of commit 682ebb0 above, measured in the CI run of that commit on six cores while a two-core CI run used the other two. Merging changes the order of the random draws of the mismatch samples, whose worst bounce ratio moved from 0.444 to 0.424. The rows of commit 4539115 are read in the same way from its CI run on six cores, while its two-core run used the other two, and the crossing row's time is the CPU time of `signoff sim bench/records/crossings.toml bounce --corner ss_hot` alone on one core.
 
 The pumped state settles within about 1 us from its initial condition (the
 largest drift of mean VOUT between the last two microseconds was 0.06 mV at
@@ -530,3 +570,13 @@ with an empty HOME.
      - 2918 s
      - 2276 s
      - 424 s
+   * - commit 4539115, plate driver retimed, `taskset -c 2-7`
+     - 6
+     - 1072 s
+     - 720 s
+     - 140 s
+   * - commit 4539115, `taskset -c 0,1`, at the same time as the run above
+     - 2
+     - 2561 s
+     - 2025 s
+     - 331 s

@@ -105,7 +105,7 @@ On a fresh machine two commands do all the set-up and work. Each installs tclsh 
 | `make`       | main job: draws the layouts, then runs the start-up and steady benches at the typical corner, printing their figures and rows; it exits non-zero when a row at tt is missed |
 | `make check` | the tests of the project's own measurements and the layout, then `signoff run` on signoff/kordo.toml and on each drawn block's configuration, over every corner; this is the test command that CI runs |
 
-`bash .ci/run` on a clean clone with an empty HOME, with every cell drawn and extracted, took 1183 s on six cores (`taskset -c 2-7`, commit 682ebb0), of which the kordo spec check took 804 s and its faults 151 s, and 2918 s on two cores (`taskset -c 0,1`, the same commit, run at the same time), of which the kordo spec check took 2276 s and its faults 424 s. Both ended SIGNOFF PASS for kordo and for each drawn cell but the plate driver, whose configuration ends SIGNOFF OPEN on its listed pull-down row, and `make` on a fresh clone with an empty HOME passed in 222 s on six cores. Before the plate drivers, non-overlap generator and flying capacitors were drawn, it took 1000 s on eight cores (commit a8bff09), of which the kordo spec check took 702 s and its faults 174 s. It took 2941 s restricted to two cores (`taskset -c 0,1`, commit a8bff09, while `make` ran on a fresh clone on the other cores), of which the kordo spec check took 2373 s and its faults 458 s. Both runs ended SIGNOFF PASS for kordo and for each drawn block, and `make` on a fresh clone with an empty HOME passed in 224 s. Before the enable and 1 MHz rows it took 631 s on eight cores (commit f2abaaf, whose circuits and benches are those of 1353e25), of which the kordo spec check took 423 s and its faults 132 s. It took 1806 s restricted to two cores (`taskset -c 0,1`, commit 1353e25, while other runs used the remaining cores), of which the kordo spec check, with the model bench, took 1340 s and its two planted faults 385 s. It ended SIGNOFF PASS for kordo and for each drawn block, and every planted fault was caught. doc/design_review.rst gives the time of each bench.
+`bash .ci/run` on a clean clone with an empty HOME, with every cell drawn and extracted and the plate driver retimed (commit 4539115), took 1072 s on six cores (`taskset -c 2-7`), of which the kordo spec check took 720 s and its faults 140 s, and 2561 s on two cores (`taskset -c 0,1`, run at the same time), of which the kordo spec check took 2025 s and its faults 331 s. Both ended SIGNOFF PASS for kordo and for each drawn cell but the plate driver, whose configuration ends SIGNOFF OPEN on its listed pull-down row, and `make` on a fresh clone with an empty HOME passed in 194 s on six cores while the two-core run went on. doc/design_review.rst gives the time of each bench and of the earlier CI runs.
 
 Other targets are listed below. The records run outside CI, and their results are kept in the notes under doc/notes and in the datasheet.
 
